@@ -1,0 +1,1 @@
+"""Teadub measurements on ngspice results."""

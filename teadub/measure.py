@@ -1,0 +1,133 @@
+"""Waveform measurements"""
+
+import math
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from .rawfile import MeasureError
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    above = values >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def whole_periods(time, phase, level, start=None, stop=None):
+    """First and last rising crossing of a ring phase in a window, and the periods between."""
+    edges = crossings(time, phase, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if len(edges) < 2:
+        raise MeasureError(
+            f"the window holds no whole period ({len(edges)} rising edges of the ring phase)")
+    return edges[0], edges[-1], len(edges) - 1
+
+
+def average(time, values, start, stop):
+    """Time average of values from start to stop, by the trapezoid rule."""
+    if not stop > start:
+        raise MeasureError(f"empty averaging window {start} to {stop}")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(trapezoid(samples, grid) / (stop - start))
+
+
+def efficiency(time, v_out, i_out, v_in, i_in, start, stop):
+    """Power efficiency in percent: output power over the power into the input pin."""
+    power_out = average(time, v_out * i_out, start, stop)
+    power_in = average(time, v_in * i_in, start, stop)
+    if power_in <= 0:
+        raise MeasureError(
+            f"input power {power_in:.3e} W is not positive; the input current's sign is wrong")
+    if power_out < 0:
+        raise MeasureError(
+            f"output power {power_out:.3e} W is negative; the load current's sign is wrong")
+    return 100.0 * power_out / power_in
+
+
+def settled(time, values, edges, count=10, tolerance=0.002):
+    """True if the averages over the last two groups of count periods agree within tolerance."""
+    if len(edges) < 2 * count + 1:
+        return False
+    last = average(time, values, edges[-count - 1], edges[-1])
+    before = average(time, values, edges[-2 * count - 1], edges[-count - 1])
+    return abs(last - before) <= tolerance * abs(last)
+
+
+def settling_time(time, values, final, begin, fraction=0.9):
+    """Time from begin to the first rising crossing of fraction times the final value."""
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    window = time >= begin
+    later = crossings(time[window], values[window], fraction * final, "rise")
+    if len(later) == 0:
+        raise MeasureError(f"never reaches {fraction:.0%} of the final value {final:.4f}")
+    return float(later[0] - begin)
+
+
+def thresholds(time, supply, output):
+    """Rising and falling supply thresholds of a detector whose output follows its supply.
+
+    The output is asserted above half the supply. The rising threshold is taken
+    while the supply rises and the falling one while it falls.
+    """
+    ratio = output - 0.5 * supply
+    slope = np.gradient(supply, time)
+    rises = crossings(time, ratio, 0.0, "rise")
+    falls = crossings(time, ratio, 0.0, "fall")
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError(
+            f"the output has {len(rises)} rising and {len(falls)} falling edges; it needs both")
+    rise_time, fall_time = rises[0], falls[-1]
+    if np.interp(rise_time, time, slope) <= 0:
+        raise MeasureError("the output rises while the supply falls")
+    if np.interp(fall_time, time, slope) >= 0:
+        raise MeasureError("the output falls while the supply rises")
+    if not fall_time > rise_time:
+        raise MeasureError("the output falls before it rises")
+    rise = float(np.interp(rise_time, time, supply))
+    fall = float(np.interp(fall_time, time, supply))
+    return rise, fall
+
+
+def false_asserts(time, supply, output, floor):
+    """Count the times the output is asserted while the supply is below floor."""
+    asserted = output > 0.5 * supply
+    starts = np.nonzero(~asserted[:-1] & asserted[1:])[0] + 1
+    if asserted[0]:
+        starts = np.concatenate(([0], starts))
+    return int(np.count_nonzero(supply[starts] < floor))
+
+
+def swing_ratio(time, plates, low, high, start, stop):
+    """Smallest peak-to-peak swing of the plates over the mean of high - low."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the swing window holds no samples")
+    span = average(time, high - low, start, stop)
+    if span <= 0:
+        raise MeasureError(f"high sits {span:.4f} V below low")
+    swings = [np.ptp(plate[window]) for plate in plates]
+    return float(min(swings) / span)
+
+
+def worst(values, bound):
+    """Worst of several corner results against a lower ('min') or upper ('max') bound."""
+    if bound not in ("min", "max"):
+        raise ValueError(f"bound must be min or max, not {bound}")
+    results = [float(value) for value in values]
+    if not results or any(math.isnan(value) for value in results):
+        raise MeasureError(f"no usable results among {values}")
+    return min(results) if bound == "min" else max(results)

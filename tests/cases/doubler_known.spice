@@ -1,0 +1,20 @@
+* Doubler post with known answers
+* VIN 0.300 V at 5 nA in, VHIGH 0.580 V at 2 nA out, so the efficiency is
+* 0.58 x 2 / (0.3 x 5) = 77.33 %, the ratio 1.9333 and the ring 10 kHz.
+.param vinlevel=0.300 iin=5n iout=2n
+vtarget target 0 0.3
+vvin vin 0 {vinlevel}
+vvhigh vhigh 0 0.58
+isense 0 a {iin}
+vsense a 0 0
+iload b 0 {iout}
+vload 0 b 0
+vphase phase 0 pulse(0 0.3 5u 1u 1u 48u 100u)
+vhold hold 0 pwl(0 0 0.5m 0 0.501m 1)
+.control
+set num_threads=1
+tran 1u 2m
+set filetype=binary
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(phase) v(hold) v(target)
+.endc
+.end

@@ -1,0 +1,23 @@
+* Start-up post with known answers
+* VHIGH charges toward 0.60 V with tau = 1 ms from t = 0, so t90 is
+* tau ln 10 = 2.3026 ms. PG follows VHIGH once VHIGH passes 0.42 V.
+* The plates swing between VIN and VHIGH.
+vtarget target 0 0.3
+vvin vin 0 0.3
+vstep s 0 pwl(0 0 1n 0.6)
+r1 s vhigh 1meg
+c1 vhigh 0 1n
+bpg pg 0 v = v(vhigh) > 0.42 ? v(vhigh) : 0
+vphase phase 0 pulse(0 0.3 5u 1u 1u 48u 100u)
+bt1 t1 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
+bt2 t2 0 v = v(phase) > 0.15 ? v(vin) : v(vhigh)
+bt3 t3 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
+bt4 t4 0 v = v(phase) > 0.15 ? v(vin) : v(vhigh)
+bt5 t5 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
+.control
+set num_threads=1
+tran 1u 15m
+set filetype=binary
+write startup.raw v(vin) v(vhigh) v(pg) v(phase) v(target) v(t1) v(t2) v(t3) v(t4) v(t5)
+.endc
+.end

@@ -1,0 +1,134 @@
+"""Measurement tests on signals with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from teadub import measure
+from teadub.rawfile import MeasureError, read
+
+
+def test_rc_charge_t90(simulate):
+    print("checks: t90 of an RC charge (tau 1 ms) equals tau ln 10")
+    folder = simulate("rc_charge.spice")
+    time, vectors = read(folder / "rc_charge.raw", ["v(out)"])
+    final = vectors["v(out)"][-1]
+    t90 = measure.settling_time(time, vectors["v(out)"], final, 1e-6)
+    expected = 1e-3 * math.log(10)
+    print(f"t90 = {t90 * 1e3:.4f} ms, expected {expected * 1e3:.4f} ms")
+    assert t90 == pytest.approx(expected, rel=0.01)
+
+
+def test_rc_charge_t90_is_not_t50():
+    print("checks: a half-way crossing is not taken for t90")
+    time = np.linspace(0, 10e-3, 10001)
+    values = 1 - np.exp(-time / 1e-3)
+    t90 = measure.settling_time(time, values, 1.0, 0.0)
+    assert t90 == pytest.approx(1e-3 * math.log(10), rel=1e-3)
+    assert t90 > 2 * 1e-3 * math.log(2)
+
+
+def test_efficiency_known():
+    print("checks: 0.58 V x 2 nA out over 0.3 V x 5 nA in gives 77.33 %")
+    time = np.linspace(0, 1e-3, 2001)
+    ripple = 1e-9 * np.sin(2 * np.pi * 1e4 * time)
+    value = measure.efficiency(time, np.full_like(time, 0.58), np.full_like(time, 2e-9),
+                               np.full_like(time, 0.3), 5e-9 + ripple, 0.0, 1e-3)
+    print(f"efficiency = {value:.3f} %")
+    assert value == pytest.approx(77.333, abs=0.05)
+
+
+def test_efficiency_swapped_input_sign_fails():
+    print("checks: an input current of the wrong sign is refused")
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.efficiency(time, np.full_like(time, 0.58), np.full_like(time, 2e-9),
+                           np.full_like(time, 0.3), np.full_like(time, -5e-9), 0.0, 1e-3)
+
+
+def test_efficiency_swapped_output_sign_fails():
+    print("checks: a load current of the wrong sign is refused")
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.efficiency(time, np.full_like(time, 0.58), np.full_like(time, -2e-9),
+                           np.full_like(time, 0.3), np.full_like(time, 5e-9), 0.0, 1e-3)
+
+
+def _triangle(rise_at, fall_at, invert=False):
+    time = np.linspace(0, 2.0, 40001)
+    supply = 0.7 * np.where(time < 1.0, time, 2.0 - time)
+    rising = time < 1.0
+    asserted = np.where(rising, supply > rise_at, supply > fall_at)
+    if invert:
+        asserted = ~asserted
+    return time, supply, np.where(asserted, supply, 0.0)
+
+
+def test_thresholds_known():
+    print("checks: rise 0.42 V and fall 0.39 V on a triangle, hysteresis 30 mV")
+    rise, fall = measure.thresholds(*_triangle(0.42, 0.39))
+    print(f"rise = {rise:.4f} V, fall = {fall:.4f} V")
+    assert rise == pytest.approx(0.42, abs=1e-3)
+    assert fall == pytest.approx(0.39, abs=1e-3)
+    assert (rise - fall) * 1e3 == pytest.approx(30, abs=1)
+
+
+def test_thresholds_swapped_edge_fails():
+    print("checks: an output asserted on the wrong edge is refused")
+    with pytest.raises(MeasureError):
+        measure.thresholds(*_triangle(0.42, 0.39, invert=True))
+
+
+def test_thresholds_falling_before_rising_fails():
+    print("checks: a detector that trips at a higher level falling than rising is refused")
+    time, supply, _ = _triangle(0.42, 0.39)
+    rising = time < 1.0
+    output = np.where(~rising & (supply > 0.3) & (supply < 0.5), supply, 0.0)
+    with pytest.raises(MeasureError):
+        measure.thresholds(time, supply, output)
+
+
+def test_thresholds_never_asserted_fails():
+    print("checks: a detector that never asserts is refused")
+    time, supply, _ = _triangle(0.42, 0.39)
+    with pytest.raises(MeasureError):
+        measure.thresholds(time, supply, np.zeros_like(supply))
+
+
+@pytest.mark.parametrize("values", [[1.61, 1.52, 1.70], [1.70, 1.52, 1.61]])
+def test_worst_of_lower_bound(values):
+    print(f"checks: the worst of {values} against a lower bound is 1.52")
+    assert measure.worst(values, "min") == 1.52
+
+
+@pytest.mark.parametrize("values", [[3.1, 4.7, 2.2], [2.2, 4.7, 3.1]])
+def test_worst_of_upper_bound(values):
+    print(f"checks: the worst of {values} against an upper bound is 4.7")
+    assert measure.worst(values, "max") == 4.7
+
+
+def test_worst_of_nothing_fails():
+    print("checks: no results, or a NaN among them, is refused")
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+def test_false_asserts_counted():
+    print("checks: an output asserted at 0.2 V and again at 0.42 V counts once below 0.34 V")
+    time = np.linspace(0, 1, 10001)
+    supply = 0.6 * time
+    output = np.where(((supply > 0.2) & (supply < 0.25)) | (supply > 0.42), supply, 0.0)
+    assert measure.false_asserts(time, supply, output, 0.34) == 1
+    clean = np.where(supply > 0.42, supply, 0.0)
+    assert measure.false_asserts(time, supply, clean, 0.34) == 0
+
+
+def test_whole_periods_need_two_edges():
+    print("checks: a window with one rising edge holds no whole period")
+    time = np.linspace(0, 1, 1001)
+    phase = np.where(time > 0.5, 0.3, 0.0)
+    with pytest.raises(MeasureError, match="no whole period"):
+        measure.whole_periods(time, phase, 0.15)
