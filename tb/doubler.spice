@@ -9,11 +9,10 @@
 
 .param vdd=0.30 iload=2n
 
-* photodiode into the VIN pin
+* photodiode into the VIN pin, on the servo
 vtarget target 0 {vdd}
-vhold hold 0 dc 0
-vheld held 0 dc 0
-xservo vin target hold held iph servo
+vperiod period 0 dc 1
+xservo vin target window hold period iph servo base={2 * iload / 1n + 1}
 xpd pin iph photodiode
 vsense pin vin 0
 
@@ -23,38 +22,38 @@ xpgload pgb pg vhigh 0 sg13g2_inv_1
 vload vhigh sink 0
 xload sink 0 load_sink iload={iload}
 
-* ring period count
-bphase phase 0 v = v(xdut.a1)
-xcount phase target count period_counter
+* settle 12 periods, average the last 3, hold 9
+bphase phase 0 v = v(xdut.a1) / v(target)
+xprobe phase probed period_count periods=2
+xwindow phase window period_count periods=9
+xhold phase hold period_count periods=12
+xend phase done period_count periods=21
 
-* start near the operating point, with the ring kicked
-.ic v(vin)={vdd} v(vhigh)={2*vdd - 0.03} v(count)=0
+* start near the operating point, with the ring broken open
+.ic v(vin)={vdd} v(vhigh)={2 * vdd - 0.03}
 .ic v(xdut.a1)=0 v(xdut.a2)={vdd} v(xdut.a3)=0 v(xdut.a4)={vdd} v(xdut.a5)={vdd}
 
 .control
 set num_threads=1
-let settle = 12
-let hold = 8
-let average_from = settle - 3
-let finish = settle + hold
 
-* settle on the servo
-stop when v(count) > $&settle
-tran 10n 100 0 1m uic
-meas tran tfrom when v(count)=$&average_from rise=1
-let tnow = time[length(time) - 1]
-meas tran iheld avg v(iph) from=$&tfrom to=$&tnow
-echo "iph_held = $&iheld"
-
-* hold the photocurrent
-alter vheld dc = $&iheld
-alter vhold dc = 1
+* probe two ring periods
+stop when v(probed) > 0.5
+tran 10n 100 0 2u
+meas tran probe_start when v(phase)=0.6 rise=1
+let probe_end = time[length(time) - 1]
+let period = (probe_end - probe_start) / 2
+let step_limit = period / 400
+set step_limit = $&step_limit
+echo "probe_period = $&period"
+alter vperiod dc = $&period
 delete all
-stop when v(count) > $&finish
-resume
+
+* rerun for a count of periods with the time step at 1/400 of one
+stop when v(done) > 0.5
+tran 10n 100 0 $step_limit
 
 set filetype=binary
-write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(phase) v(hold) v(target)
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target)
 .endc
 
 .end

@@ -11,22 +11,33 @@ rseries anode VIN 1k
 .model dark d is={isdark} n=1 eg=1.12 xti=3 cjo=0 tnom=27
 .ends
 
-* Bench servo on the photocurrent. While HOLD is low it acts as a stiff
-* Norton source toward TARGET (100 kOhm), and IPH follows it. While HOLD
-* is high the photocurrent is the constant on HELD (in nA), which the
-* deck sets from the average IPH over whole ring periods before the hold.
-.subckt servo VIN TARGET HOLD HELD IPH
-biph IPH 0 v = v(HOLD) > 0.5 ? v(HELD) : 1e4 * (v(TARGET) - v(VIN))
+* Bench servo on the photocurrent. Until the hold it is a stiff Norton
+* source toward TARGET (10 uA/V, 100 kOhm) around the estimate BASE, and it
+* averages its own output while WINDOW is high and HOLD is low. Once HOLD
+* rises it blends over one PERIOD (in seconds) into that average, which then
+* stays constant. IPH carries the photocurrent in nA.
+.subckt servo VIN TARGET WINDOW HOLD PERIOD IPH BASE=0
+bservo servo 0 v = {BASE} + 1e4 * (v(TARGET) - v(VIN))
+bsum 0 sum i = v(servo) * (v(WINDOW) - v(HOLD))
+csum sum 0 1
+bspan 0 span i = v(WINDOW) - v(HOLD)
+cspan span 0 1
+bweight 0 weight i = v(HOLD) / v(PERIOD)
+cweight weight 0 1
+biph IPH 0 v = (1 - min(1, v(weight))) * v(servo) + min(1, v(weight)) * v(sum) / max(v(span), 1e-12)
+.ic v(sum)=0 v(span)=0 v(weight)=0
 .ends
 
-* Ring period counter. COUNT rises by one for every full swing of PHASE
-* between 0 and TARGET, so runs stop after a count of periods.
-.subckt period_counter PHASE TARGET COUNT
-bfollow follow 0 v = v(PHASE)
-vslope follow slope 0
-cslope slope 0 1p
-bcount 0 COUNT i = 1e12 * abs(i(vslope)) / (2 * v(TARGET))
-ccount COUNT 0 1
+* Ring period counter. DONE rises to 1 at the rising edge of PHASE (a share
+* of VIN) that ends the PERIODS-th whole period after the first one, and
+* stays high. Digital dividers count without adding stiffness to the run.
+.subckt period_count PHASE DONE PERIODS=1
+aedge [PHASE] [edge] threshold
+adivide edge count divider
+alevel [count] [DONE] level
+.model threshold adc_bridge(in_low=0.4 in_high=0.6)
+.model divider d_fdiv(div_factor={PERIODS + 1001} high_cycles=1000 i_count=1001)
+.model level dac_bridge(out_low=0 out_high=1)
 .ends
 
 * Load sink: constant above 0.1 V, falling linearly to zero at 0 V

@@ -8,16 +8,16 @@
 .include tb/photodiode.spice
 
 .param vdd=0.30 iload=2n
-.param start=1
+.param start=1 held=0 extent=40
 
-* photodiode into the VIN pin, with a 1 us edge on the held photocurrent
+* photodiode into the VIN pin: on the servo for the first run, then at the
+* held photocurrent behind a 1 us edge
 vtarget target 0 {vdd}
-vhold hold 0 dc 0
-vlevel level 0 dc 0
+vperiod period 0 dc 1
+xservo vin target window hold period iph servo base={2 * iload / 1n + 1}
 vedge edge 0 pwl(0 0 1u 1)
-bheld held 0 v = v(level) * v(edge)
-xservo vin target hold held iph servo
-xpd pin iph photodiode
+bsource source 0 v = {held} > 0 ? {held} * v(edge) : v(iph)
+xpd pin source photodiode
 vsense pin vin 0
 
 * doubler, PG load and output load
@@ -26,85 +26,80 @@ xpgload pgb pg vhigh 0 sg13g2_inv_1
 vload vhigh sink 0
 xload sink 0 load_sink iload={iload}
 
-* probes and ring period count
-bphase phase 0 v = v(xdut.a1)
-bt1 t1 0 v = v(xdut.t1)
-bt2 t2 0 v = v(xdut.t2)
-bt3 t3 0 v = v(xdut.t3)
-bt4 t4 0 v = v(xdut.t4)
-bt5 t5 0 v = v(xdut.t5)
-xcount phase target count period_counter
+* period counts
+bphase phase 0 v = v(xdut.a1) / v(target)
+xprobe phase probed period_count periods=2
+xwindow phase window period_count periods=9
+xhold phase hold period_count periods=12
+xend phase done period_count periods={extent}
 
 * near the operating point for the first run, all at 0 V for the second
-.ic v(vin)={start*vdd} v(vhigh)={start*(2*vdd - 0.03)} v(count)=0
-.ic v(xdut.a1)=0 v(xdut.a2)={start*vdd} v(xdut.a3)=0 v(xdut.a4)={start*vdd} v(xdut.a5)={start*vdd}
+.ic v(vin)={start * vdd} v(vhigh)={start * (2 * vdd - 0.03)}
+.ic v(xdut.a1)=0 v(xdut.a2)={start * vdd} v(xdut.a3)=0 v(xdut.a4)={start * vdd} v(xdut.a5)={start * vdd}
 
 .control
 set num_threads=1
-let settle = 12
-let average_from = settle - 3
-let chunk = 10
-let limit = 80
 
-* find the photocurrent that holds VIN under load
-stop when v(count) > $&settle
-tran 10n 100 0 1m uic
-meas tran tfrom when v(count)=$&average_from rise=1
-let tnow = time[length(time) - 1]
-meas tran iheld avg v(iph) from=$&tfrom to=$&tnow
-echo "iph_held = $&iheld"
-set held = $&iheld
+* probe two ring periods
+stop when v(probed) > 0.5
+tran 10n 100 0 2u
+meas tran probe_start when v(phase)=0.6 rise=1
+let probe_end = time[length(time) - 1]
+let period = (probe_end - probe_start) / 2
+let step_limit = period / 400
+set step_limit = $&step_limit
+set period = $&period
+echo "probe_period = $&period"
 delete all
 
-* start from 0 V with that photocurrent
-alterparam start=0
-reset
-alter vlevel dc = $held
-alter vhold dc = 1
-stop when v(count) > $&chunk
-tran 10n 100 0 1m uic
+* find the photocurrent that holds VIN under load
+alter vperiod dc = $period
+stop when v(hold) > 0.5
+tran 10n 100 0 $step_limit
+let final = length(time) - 1
+let iheld = v(xservo.sum)[final] / v(xservo.span)[final]
+set held = $&iheld
+echo "iph_held = $&iheld"
+delete all
 
-* extend by whole chunks of periods until VHIGH has settled
-let chunk = 10
-let limit = 80
-let mark = chunk
-let before = 0
-let done = 0
-let round = 0
-while done = 0
-  let round = round + 1
-  let back = mark - chunk
-  let tback = 0
-  if back > 0
-    meas tran tback when v(count)=$&back rise=1
+* start from 0 V, and run four times longer until VHIGH has settled
+alterparam start=0
+alterparam held=$held
+set extent = 40
+set settled = 0
+set attempt = 0
+while $settled = 0
+  alterparam extent=$extent
+  reset
+  stop when v(done) > 0.5
+  tran 10n 100 0 $step_limit uic
+  delete all
+  let last_edge = $extent + 1
+  let middle_edge = $extent - 9
+  let early_edge = $extent - 19
+  meas tran t_last when v(phase)=0.6 rise=$&last_edge
+  meas tran t_middle when v(phase)=0.6 rise=$&middle_edge
+  meas tran t_early when v(phase)=0.6 rise=$&early_edge
+  meas tran late_level avg v(vhigh) from=$&t_middle to=$&t_last
+  meas tran early_level avg v(vhigh) from=$&t_early to=$&t_middle
+  let change = abs(late_level - early_level) / late_level
+  echo "extent $extent periods: VHIGH $&late_level, change $&change"
+  if change < 0.001
+    set settled = 1
   end
-  let tnow = time[length(time) - 1]
-  let reached = v(count)[length(time) - 1]
-  meas tran level avg v(vhigh) from=$&tback to=$&tnow
-  if reached < mark
-    echo "error: the ring stopped before period $&mark"
-    let done = 1
+  let attempt = $attempt + 1
+  set attempt = $&attempt
+  if $attempt >= 4
+    set settled = 1
   end
-  if round > 1
-    if abs(level - before) < 0.001 * level
-      let done = 1
-    end
-  end
-  if round >= limit
-    let done = 1
-  end
-  if done = 0
-    let before = level
-    let mark = mark + chunk
-    delete all
-    stop when v(count) > $&mark
-    resume
+  if $settled = 0
+    let extent = $extent * 4
+    set extent = $&extent
   end
 end
-echo "rounds = $&round"
 
 set filetype=binary
-write startup.raw v(vin) v(vhigh) v(pg) v(phase) v(target) v(t1) v(t2) v(t3) v(t4) v(t5)
+write startup.raw v(vin) v(vhigh) v(pg) v(xdut.a1) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 .endc
 
 .end

@@ -80,23 +80,23 @@ def settling_time(time, values, final, begin, fraction=0.9):
 def thresholds(time, supply, output):
     """Rising and falling supply thresholds of a detector whose output follows its supply.
 
-    The output is asserted above half the supply. The rising threshold is taken
-    while the supply rises and the falling one while it falls.
+    The output is asserted above half the supply. The supply is one triangle, so
+    the rising threshold must lie before its peak and the falling one after it.
+    The peak splits the ramps, because the detector's own edge current can dip
+    the supply through its source resistance and upset the local slope.
     """
     ratio = output - 0.5 * supply
-    slope = np.gradient(supply, time)
+    peak = time[int(np.argmax(supply))]
     rises = crossings(time, ratio, 0.0, "rise")
     falls = crossings(time, ratio, 0.0, "fall")
     if len(rises) == 0 or len(falls) == 0:
         raise MeasureError(
             f"the output has {len(rises)} rising and {len(falls)} falling edges; it needs both")
     rise_time, fall_time = rises[0], falls[-1]
-    if np.interp(rise_time, time, slope) <= 0:
+    if rise_time >= peak:
         raise MeasureError("the output rises while the supply falls")
-    if np.interp(fall_time, time, slope) >= 0:
+    if fall_time <= peak:
         raise MeasureError("the output falls while the supply rises")
-    if not fall_time > rise_time:
-        raise MeasureError("the output falls before it rises")
     rise = float(np.interp(rise_time, time, supply))
     fall = float(np.interp(fall_time, time, supply))
     return rise, fall

@@ -19,9 +19,9 @@ def _emit(name, value):
 
 
 def doubler(folder):
-    names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(phase)", "v(hold)", "v(target)"]
+    names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)"]
     time, vec = read(folder / "doubler.raw", names)
-    phase, target = vec["v(phase)"], vec["v(target)"]
+    phase, target = vec["v(xdut.a1)"], vec["v(target)"]
 
     # hold window in whole ring periods
     held = np.nonzero(vec["v(hold)"] > 0.5)[0]
@@ -56,13 +56,13 @@ def doubler(folder):
 
 
 def startup(folder):
-    plates = [f"v(t{k})" for k in range(1, 6)]
-    names = ["v(vin)", "v(vhigh)", "v(pg)", "v(phase)", "v(target)"] + plates
+    plates = [f"v(xdut.t{k})" for k in range(1, 6)]
+    names = ["v(vin)", "v(vhigh)", "v(pg)", "v(xdut.a1)", "v(target)"] + plates
     time, vec = read(folder / "startup.raw", names)
     vhigh, pg = vec["v(vhigh)"], vec["v(pg)"]
 
     # final value from a settled tail
-    edges = measure.crossings(time, vec["v(phase)"], 0.5 * vec["v(target)"][-1], "rise")
+    edges = measure.crossings(time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], "rise")
     if not measure.settled(time, vhigh, edges):
         raise MeasureError(f"VHIGH has not settled after {max(len(edges) - 1, 0)} periods")
     final = measure.average(time, vhigh, edges[-11], edges[-1])

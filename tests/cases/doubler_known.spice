@@ -9,12 +9,12 @@ isense 0 a {iin}
 vsense a 0 0
 iload b 0 {iout}
 vload 0 b 0
-vphase phase 0 pulse(0 0.3 5u 1u 1u 48u 100u)
+vphase xdut.a1 0 pulse(0 0.3 5u 1u 1u 48u 100u)
 vhold hold 0 pwl(0 0 0.5m 0 0.501m 1)
 .control
 set num_threads=1
 tran 1u 2m
 set filetype=binary
-write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(phase) v(hold) v(target)
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target)
 .endc
 .end

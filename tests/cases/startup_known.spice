@@ -8,16 +8,16 @@ vstep s 0 pwl(0 0 1n 0.6)
 r1 s vhigh 1meg
 c1 vhigh 0 1n
 bpg pg 0 v = v(vhigh) > 0.42 ? v(vhigh) : 0
-vphase phase 0 pulse(0 0.3 5u 1u 1u 48u 100u)
-bt1 t1 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
-bt2 t2 0 v = v(phase) > 0.15 ? v(vin) : v(vhigh)
-bt3 t3 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
-bt4 t4 0 v = v(phase) > 0.15 ? v(vin) : v(vhigh)
-bt5 t5 0 v = v(phase) > 0.15 ? v(vhigh) : v(vin)
+vphase xdut.a1 0 pulse(0 0.3 5u 1u 1u 48u 100u)
+bt1 xdut.t1 0 v = v(xdut.a1) > 0.15 ? v(vhigh) : v(vin)
+bt2 xdut.t2 0 v = v(xdut.a1) > 0.15 ? v(vin) : v(vhigh)
+bt3 xdut.t3 0 v = v(xdut.a1) > 0.15 ? v(vhigh) : v(vin)
+bt4 xdut.t4 0 v = v(xdut.a1) > 0.15 ? v(vin) : v(vhigh)
+bt5 xdut.t5 0 v = v(xdut.a1) > 0.15 ? v(vhigh) : v(vin)
 .control
 set num_threads=1
 tran 1u 15m
 set filetype=binary
-write startup.raw v(vin) v(vhigh) v(pg) v(phase) v(target) v(t1) v(t2) v(t3) v(t4) v(t5)
+write startup.raw v(vin) v(vhigh) v(pg) v(xdut.a1) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 .endc
 .end
