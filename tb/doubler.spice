@@ -12,7 +12,9 @@
 * photodiode into the VIN pin, on the servo
 vtarget target 0 {vdd}
 vperiod period 0 dc 1
-xservo vin target window hold period iph servo base={2 * iload / 1n + 1}
+vbase base 0 dc {2 * iload / 1n + 1}
+vgain gain 0 dc 1e4
+xservo vin target window hold period base gain iph servo
 xpd pin iph photodiode
 vsense pin vin 0
 
@@ -24,7 +26,7 @@ xload sink 0 load_sink iload={iload}
 
 * settle 12 periods, average the last 3, hold 9
 bphase phase 0 v = v(xdut.a1) / v(target)
-xprobe phase probed period_count periods=2
+xprobe phase probed period_count periods=4
 xwindow phase window period_count periods=9
 xhold phase hold period_count periods=12
 xend phase done period_count periods=21
@@ -36,16 +38,25 @@ xend phase done period_count periods=21
 .control
 set num_threads=1
 
-* probe two ring periods
+* Probe four ring periods on a stiff servo (100 kOhm), for the period and
+* the doubler's draw. The runs that follow use a soft servo (10 MOhm, near
+* the dark diode's own impedance), so that VIN ripples as it will in the
+* hold, and start it from that draw to keep its error small.
 stop when v(probed) > 0.5
 tran 10n 100 0 2u
-meas tran probe_start when v(phase)=0.6 rise=1
+meas tran probe_start when v(phase)=0.6 rise=3
 let probe_end = time[length(time) - 1]
 let period = (probe_end - probe_start) / 2
+meas tran probe_draw avg v(iph) from=$&probe_start to=$&probe_end
+meas tran probe_dark avg v(xservo.dark) from=$&probe_start to=$&probe_end
+let draw = probe_draw - probe_dark
+set draw = $&draw
 let step_limit = period / 400
 set step_limit = $&step_limit
 echo "probe_period = $&period"
 alter vperiod dc = $&period
+alter vbase dc = $draw
+alter vgain dc = 100
 delete all
 
 * rerun for a count of periods with the time step at 1/400 of one

@@ -16,7 +16,7 @@ cdecouple vhigh 0 100u
 xdut vhigh 0 pg teadub_pgood
 xload out pg vhigh 0 sg13g2_inv_1
 
-.tran {ramp/80000} {2*ramp} 0 {ramp/80000}
+.tran {ramp/200000} {2*ramp} 0 {ramp/200000}
 
 .control
 set num_threads=1

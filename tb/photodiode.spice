@@ -1,23 +1,28 @@
 * Photodiode and bench fixture
 
+* dark saturation current for 1.0 nA at 0.30 V and 27 C
+.param isdark = {1n / (exp(0.30 / (1.380649e-23 * 300.15 / 1.602176634e-19)) - 1)}
+
 * Photodiode: photocurrent, dark diode and series resistance. The
 * photocurrent in amperes is 1e-9 times the voltage on IPH. The dark
 * diode passes 1.0 nA at 0.30 V and 27 C, with no junction capacitance.
 .subckt photodiode VIN IPH
-.param isdark = {1n / (exp(0.30 / (1.380649e-23 * 300.15 / 1.602176634e-19)) - 1)}
 bph 0 anode i = 1e-9 * v(IPH)
 ddark anode 0 dark
 rseries anode VIN 1k
 .model dark d is={isdark} n=1 eg=1.12 xti=3 cjo=0 tnom=27
 .ends
 
-* Bench servo on the photocurrent. Until the hold it is a stiff Norton
-* source toward TARGET (10 uA/V, 100 kOhm) around the estimate BASE, and it
-* averages its own output while WINDOW is high and HOLD is low. Once HOLD
-* rises it blends over one PERIOD (in seconds) into that average, which then
-* stays constant. IPH carries the photocurrent in nA.
-.subckt servo VIN TARGET WINDOW HOLD PERIOD IPH BASE=0
-bservo servo 0 v = {BASE} + 1e4 * (v(TARGET) - v(VIN))
+* Bench servo on the photocurrent. Until the hold it is a Norton source
+* toward TARGET with v(GAIN) nA/V around v(BASE) nA plus the dark current
+* at TARGET, and it averages its own output while WINDOW is high and HOLD is
+* low. Once HOLD rises it blends over one PERIOD (in seconds) into that
+* average, which then stays constant. IPH carries the photocurrent in nA.
+.subckt servo VIN TARGET WINDOW HOLD PERIOD BASE GAIN IPH
+* dark current in nA at TARGET and the run's temperature, as the diode model
+bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
+bdark dark 0 v = 1e9 * {isdark} * pwr((temper + 273.15) / 300.15, 3) * exp(1.12 / v(thermal) * ((temper + 273.15) / 300.15 - 1)) * (exp(v(TARGET) / v(thermal)) - 1)
+bservo servo 0 v = v(dark) + v(BASE) + v(GAIN) * (v(TARGET) - v(VIN))
 bsum 0 sum i = v(servo) * (v(WINDOW) - v(HOLD))
 csum sum 0 1
 bspan 0 span i = v(WINDOW) - v(HOLD)
