@@ -43,9 +43,9 @@ xend phase done period_count periods={extent}
 set num_threads=1
 
 * Probe four ring periods on a stiff servo (100 kOhm), for the period and
-* the doubler's draw. The runs that follow use a soft servo (10 MOhm, near
-* the dark diode's own impedance), so that VIN ripples as it will in the
-* hold, and start it from that draw to keep its error small.
+* the doubler's draw. The runs that follow use a soft servo, which lets VIN
+* ripple as it will in the hold, and start it from that draw. Its gain
+* settles about 30 pF on VIN within a period, and never falls below 100 nS.
 stop when v(probed) > 0.5
 tran 10n 100 0 2u
 meas tran probe_start when v(phase)=0.6 rise=3
@@ -55,6 +55,11 @@ meas tran probe_draw avg v(iph) from=$&probe_start to=$&probe_end
 meas tran probe_dark avg v(xservo.dark) from=$&probe_start to=$&probe_end
 let draw = probe_draw - probe_dark
 set draw = $&draw
+let soft = 0.03 / period
+if soft < 100
+  let soft = 100
+end
+set soft = $&soft
 let step_limit = period / 400
 set step_limit = $&step_limit
 set period = $&period
@@ -64,7 +69,7 @@ delete all
 * find the photocurrent that holds VIN under load
 alter vperiod dc = $period
 alter vbase dc = $draw
-alter vgain dc = 100
+alter vgain dc = $soft
 stop when v(hold) > 0.5
 tran 10n 100 0 $step_limit
 let final = length(time) - 1
