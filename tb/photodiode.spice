@@ -15,14 +15,17 @@ rseries anode VIN 1k
 
 * Bench servo on the photocurrent. Until the hold it is a Norton source
 * toward TARGET with v(GAIN) nA/V around v(BASE) nA plus the dark current
-* at TARGET, and it averages its own output while WINDOW is high and HOLD is
+* at TARGET, with an integral term of three PERIODs that takes out its
+* offset, and it averages its own output while WINDOW is high and HOLD is
 * low. Once HOLD rises it blends over one PERIOD (in seconds) into that
 * average, which then stays constant. IPH carries the photocurrent in nA.
 .subckt servo VIN TARGET WINDOW HOLD PERIOD BASE GAIN IPH
 * dark current in nA at TARGET and the run's temperature, as the diode model
 bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 bdark dark 0 v = 1e9 * {isdark} * pwr((temper + 273.15) / 300.15, 3) * exp(1.12 / v(thermal) * ((temper + 273.15) / 300.15 - 1)) * (exp(v(TARGET) / v(thermal)) - 1)
-bservo servo 0 v = v(dark) + v(BASE) + v(GAIN) * (v(TARGET) - v(VIN))
+bintegral 0 integral i = v(GAIN) * (v(TARGET) - v(VIN)) * (1 - v(HOLD)) / (3 * v(PERIOD))
+cintegral integral 0 1
+bservo servo 0 v = v(dark) + v(BASE) + v(integral) + v(GAIN) * (v(TARGET) - v(VIN))
 bsum 0 sum i = v(servo) * (v(WINDOW) - v(HOLD))
 csum sum 0 1
 bspan 0 span i = v(WINDOW) - v(HOLD)
@@ -30,7 +33,7 @@ cspan span 0 1
 bweight 0 weight i = v(HOLD) / v(PERIOD)
 cweight weight 0 1
 biph IPH 0 v = (1 - min(1, v(weight))) * v(servo) + min(1, v(weight)) * v(sum) / max(v(span), 1e-12)
-.ic v(sum)=0 v(span)=0 v(weight)=0
+.ic v(sum)=0 v(span)=0 v(weight)=0 v(integral)=0
 .ends
 
 * Ring period counter. DONE rises to 1 at the rising edge of PHASE (a share

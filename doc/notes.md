@@ -43,7 +43,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The whole IP stopped with 'timestep too small' within the first 100 us whenever the maximum time step was large (1 ms, 50 us, 20 us), and it ran with 2 us at tt. The smallest step ngspice allows scales with the maximum step, and the kit's cap_cmim carries a 55 mOhm series resistance, so the benches cap the step at 1/400 of the probed ring period.
 - Resuming a transient after `stop when` stalled the time step at the next ring edge, so no bench resumes a run. Each run stops once, on an XSPICE frequency divider that counts ring edges.
 - A stiff servo (10 uA/V) held VIN during the settling, but the doubler drew about 2% more once VIN rippled freely in the hold, so VIN sagged 2.4 mV with a planted fault. The settling runs on a soft servo (about 30 pF of VIN settled in a period, at least 100 nS) from the draw that the stiff probe measured, and VIN then sits within 0.5 mV at tt.
-- At ff_hot, 0.25 V the doubler's draw still rises over the settling (7 to 22 nA while VHIGH falls from its initial value), and VIN ends 4.5 mV below its target. A settling of 20 periods instead of 12 left it 4.2 mV low. That run is refused and the ratio_light row stays open.
+- At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
 
 - A five-stage ring started from a symmetric state (every node equal, for example all at 0 V) stays at its metastable point in ngspice for as long as the run lasts, because nothing breaks the symmetry. The steady-state benches start from unequal initial conditions on the phases. The start-up bench starts every node at 0 V, so the estimated wire loads of the top level keep the longer closing wire on A5 and T5 (12 fF and 14 fF against 4 fF and 6 fF), which is also the layout's real asymmetry and starts the ring during the VIN ramp.
 - A period counter built from `abs(ddt(v))` in a behavioral source counted about 1.5 per ring period, varying from period to period. The counter now takes the slope from the current of a 1 pF capacitor driven by an ideal follower of the phase, which counts 1.00 to 1.01 per period.
