@@ -101,11 +101,9 @@ XTH5A TH5 T4 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.
 XTH5B T5 T1 TH5 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 
 * store and decouple
-XCS1 VHIGH VSS cap_cmim w=25.8u l=25.8u ; C_store 2 pF, ripple and start-up time
-XCS2 VHIGH VSS cap_cmim w=25.8u l=25.8u ; C_store 2 pF, ripple and start-up time
-XCI1 VIN VSS cap_cmim w=25.8u l=25.8u ; C_in 3 pF against the 1 kOhm source
-XCI2 VIN VSS cap_cmim w=25.8u l=25.8u ; C_in 3 pF against the 1 kOhm source
-XCI3 VIN VSS cap_cmim w=25.8u l=25.8u ; C_in 3 pF against the 1 kOhm source
+XCS1 VHIGH VSS cap_cmim w=25.8u l=25.8u ; C_store 1 pF, kept small for the start-up, since the high plates also store
+XCI1 VIN VSS cap_cmim w=25.8u l=25.8u ; C_in 2 pF against the photodiode, kept small for the start-up
+XCI2 VIN VSS cap_cmim w=25.8u l=25.8u ; C_in 2 pF against the photodiode, kept small for the start-up
 
 * Precharge is a diode-connected NMOS. Once VHIGH is above VIN its source is
 * at VIN with zero gate drive and body bias, so it leaks back only 3 pA at tt.
