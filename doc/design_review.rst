@@ -66,4 +66,4 @@ The plan was reviewed before design work by reviewers who had only the specifica
 Status
 ------
 
-The rows that cover DR1, DR3, DR5, DR6 and DR7 pass at every corner they name, on the schematic. The rows behind DR2 and DR4 (``ratio_light`` and ``startup_low``) miss at ss_cold, because ring_lo runs at 22 to 47 Hz there, and DR8's ``startup_2n`` misses at 7.36 ms. R2.1 held: on its real top-plate loads ring_hi does not oscillate at ss_cold, so ``ring_hi_swing`` fails there. Each open row is listed with its best figure in ``signoff/pending``. The crossing runs outside CI have not been made yet.
+The rows that cover DR1, DR3, DR5, DR6 and DR7 pass at every corner they name, on the schematic. The row behind DR2 and DR4, ``ratio_light``, misses at ss_cold because ring_lo runs at 22 to 29 Hz there, and DR8's ``startup_2n`` misses at 6.29 ms. ``startup_low`` passes at ss_cold, but on a start-up that settles at VHIGH = 0.273 V. R2.1 held: on its real top-plate loads ring_hi does not oscillate at ss_cold, so ``ring_hi_swing`` fails there. Each open row is listed with its best figure in ``signoff/pending``. The crossing runs outside CI have not been made yet.

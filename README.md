@@ -28,23 +28,23 @@ Figures from `signoff run signoff/teadub.toml` on the schematic transistors with
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.560 V | tt | met |
-| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.97 to 1.98 at tt and ff_hot 0.40 V; 1.390 and 1.495 at ss_cold | all | missed at ss_cold |
-| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.965 to 1.968 | tt | met |
-| Start-up at 300 mV, 2 nA | at most 5 ms | 7.36 ms | tt | missed |
-| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 31.3 ms (tt), 0.44 ms (ff_hot), 349.5 ms (ss_cold) | all | missed at ss_cold |
-| PG assertion during start-up | 0.34 to 0.50 V | 0.450 V | tt | met |
+| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.562 V | tt | met |
+| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.94 to 1.98 at tt and ff_hot; 1.146 and 1.481 at ss_cold | all | missed at ss_cold |
+| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.966 to 1.968 | tt | met |
+| Start-up at 300 mV, 2 nA | at most 5 ms | 6.29 ms | tt | missed |
+| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 26.6 ms (tt), 0.34 ms (ff_hot), 184.4 ms (ss_cold) | all | met |
+| PG assertion during start-up | 0.34 to 0.50 V | 0.441 V | tt | met |
 | PG asserted below 0.34 V during start-up | 0 | 0 | all | met |
 | Top-plate swing once settled | at least 0.9 | 1.04 and more | all | met |
 | Input quiescent current | at most 2 nA | 0.563 nA | tt | met |
-| Efficiency at 2 nA | at least 50% (stretch 60%) | 82.5% | tt | met |
+| Efficiency at 2 nA | at least 50% (stretch 60%) | 82.8% | tt | met |
 | PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.456 V | all | met |
 | PG hysteresis | at least 20 mV | 62 to 114 mV | all | met |
 | PG threshold and hysteresis, 10 mismatch samples | as above | 0.410 to 0.454 V, 65.6 mV and more | all | met |
 | ring_hi alone on its top-plate loads, swing | at least 0.9 | 1.00 (tt, ff_hot), 0 (ss_cold) | all | missed at ss_cold |
 | Model VHIGH against the transistors | within 3% | | tt | not built |
 
-Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints. The ring_lo frequency at tt is 1.84 kHz at 2 nA and the flying capacitors are 5 pF each, because a DLS stage on SG13G2 switches on its feedback device's zero-VGS current (see `doc/notes.md`).
+Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints. Note that the ss_cold start-up at 0.25 V settles at VHIGH = 0.273 V, barely above VIN, so its 90% time and top-plate swing pass on a pump that hardly doubles there; the ratio row shows that miss. The ring_lo frequency at tt is 1.84 kHz at 2 nA and the flying capacitors are 5 pF each (C_store 1 pF, C_in 2 pF), because a DLS stage on SG13G2 switches on its feedback device's zero-VGS current (see `doc/notes.md`).
 
 ## Set-up and use
 
@@ -90,7 +90,7 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## CI cost
 
-A whole `signoff run signoff/teadub.toml` took about 9 minutes of wall time on 8 cores: 14 doubler runs, 4 start-up runs, 33 pgood runs and 3 ring_hi runs, with the two planted faults rerunning their rows at every corner. A doubler run is 25 ring periods (4 probe, 21 main) and took 13 s at tt, about 0.5 s of CPU a period. A start-up run at tt took 216 periods in 140 s, about 0.65 s a period. These timings come from the scratch runs recorded in `doc/notes.md` and from the run's own wall time.
+A whole `signoff run signoff/teadub.toml` took about 9 minutes of wall time on 8 cores: 14 doubler runs, 4 start-up runs, 33 pgood runs and 3 ring_hi runs, with the two planted faults rerunning their rows at every corner. A doubler run is 25 ring periods (4 probe, 21 main) and took 13 s at tt, about 0.5 s of CPU a period. A start-up run at tt needs 16 probe and settling periods and then 40 from 0 V, and the slowest corners need 160. These timings come from scratch runs of the doubler bench at tt and from the sign-off run's own wall time.
 
 ## Repository
 

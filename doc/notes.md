@@ -53,9 +53,12 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 
 | Row | Attempt | Change | Result | Run |
 |---|---|---|---|---|
-| startup_2n (at most 5 ms) | 1 | C_fly 5 pF, C_store 2 pF, C_in 3 pF, pgood with XNL | 7.36 ms | signoff run, startup bench, tt |
-| startup_low (at most 250 ms) | 1 | as above | 349.5 ms at ss_cold, with VHIGH settling at 0.272 V | signoff run, startup bench, ss_cold |
-| ratio_light (at least 1.5) | 1 | as above | 1.390 at ss_cold 0.25 V, 1.495 at ss_cold 0.40 V | signoff run, doubler bench |
+| startup_2n (at most 5 ms) | 1 | C_fly 5 pF, C_store 2 pF, C_in 3 pF, pgood with XNL | 7.28 ms, VHIGH at 2 nA 0.560 V | signoff run, tt |
+| startup_2n | 2 | C_store 1 pF, C_in 2 pF (kept) | 6.29 ms, VHIGH at 2 nA 0.562 V | scratch startup and doubler runs, tt |
+| startup_2n | 3 | as 2 with C_fly 4 pF (not kept) | 5.18 ms, VHIGH at 2 nA 0.549 V | scratch startup and doubler runs, tt |
+| startup_low (at most 250 ms) | 1 | C_fly 5 pF, C_store 2 pF, C_in 3 pF | 349.7 ms at ss_cold, VHIGH settling at 0.272 V | signoff run, ss_cold |
+| startup_low | 2 | C_store 1 pF, C_in 2 pF | 184.4 ms at ss_cold (met), VHIGH still settling at 0.273 V | signoff run, ss_cold |
+| ratio_light (at least 1.5) | 1 | C_store 1 pF, C_in 2 pF, servo with integral term | 1.146 at ss_cold 0.25 V, 1.481 at ss_cold 0.40 V | signoff run, doubler bench |
 | ring_hi_swing (at least 0.9) | 1 | ring_hi on the real sc loads | 0 at ss_cold | signoff run, ring_hi bench |
 
-Each of these rows has one recorded attempt so far. The crossing runs of each block at slow and cold, fast and hot at low supply, and passives against transistors have not been run outside CI yet.
+The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8): about 7.5 pC on the five 5 pF flying capacitors alone, against roughly 1.5 nA to spare once the 2 nA load draws. Attempt 3 came within 0.18 ms of the limit but cut the margin on vhigh_2n, which binds, from 22 mV to 9 mV and lowers the ss_cold ratio, so attempt 2 is kept. A faster ring_lo is the remedy for all four rows, since it lets C_fly shrink. The crossing runs of each block at slow and cold, fast and hot at low supply, and passives against transistors have not been run outside CI yet.
