@@ -84,7 +84,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
 | ring_hi | `tb/ring_hi.spice` | swing, frequency |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 21 periods from near the operating point: 12 on a soft servo, an average over the last 3, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step.
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 21 periods from near the operating point: 12 on a soft servo with an integral term, an average of its output over the last 3, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step.
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 

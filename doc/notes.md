@@ -46,7 +46,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
 
 - A five-stage ring started from a symmetric state (every node equal, for example all at 0 V) stays at its metastable point in ngspice for as long as the run lasts, because nothing breaks the symmetry. The steady-state benches start from unequal initial conditions on the phases. The start-up bench starts every node at 0 V, so the estimated wire loads of the top level keep the longer closing wire on A5 and T5 (12 fF and 14 fF against 4 fF and 6 fF), which is also the layout's real asymmetry and starts the ring during the VIN ramp.
-- A period counter built from `abs(ddt(v))` in a behavioral source counted about 1.5 per ring period, varying from period to period. The counter now takes the slope from the current of a 1 pF capacitor driven by an ideal follower of the phase, which counts 1.00 to 1.01 per period.
+- A period counter built from `abs(ddt(v))` in a behavioral source counted about 1.5 per ring period, varying from period to period. Taking the slope from the current of a 1 pF capacitor on an ideal follower counted 1.00 to 1.01 per period on a stand-in ring, but stalled the time step on the real IP. Periods are now counted by XSPICE frequency dividers on the phase (see below).
 - In a .control section, a vector made by `let` before a second `tran` is not visible after it, because the new run becomes the current plot. Values carried across runs are kept in `set` variables.
 
 ## Attempts at missed limits
