@@ -1,11 +1,12 @@
 * Switched-capacitor network
 .subckt teadub_sc VIN VHIGH VSS A1 A2 A3 A4 A5 T1 T2 T3 T4 T5
 
-* Size figures are for one series pair at full gate drive. Every NMOS pair is
-* 0.5 um long, where the reverse short-channel effect gives several times the
-* ss_cold drive of 0.3 um. With 0.3 um NMOS pairs the pump fell into a
-* collapsed state at ss_cold, with the low top plates never restored and VHIGH
-* below VIN.
+* Size figures are for one series pair at full gate drive. The bottom-plate
+* NMOS pairs are 0.5 um long, where the reverse short-channel effect gives
+* several times the ss_cold drive of 0.3 um. The top-plate refill pairs are
+* 1 um long and 1 um wide: their gates are the neighbouring top plates, which
+* reach only 0.30 to 0.40 V at ss_cold, and at 0.5 um they refilled a plate
+* over half a period, leaving it 150 mV below VIN.
 
 * drive bottom plate B1 from A5 and A2
 XBU1A BU1 A5 VIN VIN sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 59 MOhm ss_cold
@@ -37,66 +38,61 @@ XBU5B B5 A1 BU5 VIN sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u p
 XBD5A B5 A1 BD5 VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pair 15 MOhm ss_cold, 16 pA off at tt
 XBD5B BD5 A4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pair 15 MOhm ss_cold, 16 pA off at tt
 
-* Flying capacitors are five 1 pF units each. The bottom plate (MINUS) goes to
+* Flying capacitors are four 1 pF units each. The bottom plate (MINUS) goes to
 * the driven node B_k to keep its parasitic off the top plate.
 
 * couple B_k to T_k
-XCF1A T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF1B T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF1C T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF1D T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF1E T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF2A T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF2B T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF2C T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF2D T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF2E T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF3A T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF3B T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF3C T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF3D T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF3E T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF4A T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF4B T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF4C T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF4D T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF4E T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF5A T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF5B T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF5C T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF5D T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
-XCF5E T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 5 pF holds R_out near 22 MOhm with ring_lo at 1.8 kHz
+XCF1A T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF1B T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF1C T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF1D T1 B1 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF2A T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF2B T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF2C T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF2D T2 B2 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF3A T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF3B T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF3C T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF3D T3 B3 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF4A T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF4B T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF4C T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF4D T4 B4 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF5A T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF5B T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF5C T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
+XCF5D T5 B5 cap_cmim w=25.8u l=25.8u ; C_fly 4 pF: 20 pF in all, start-up within 5 ms at tt
 
 * The top-plate switches take their gates from the neighbouring top plates, so
 * they pump before the upper ring has a supply of its own.
 
 * switch T1 to VIN and VHIGH
-XTL1A T1 T2 TL1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
-XTL1B TL1 T5 VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
+XTL1A T1 T2 TL1 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
+XTL1B TL1 T5 VIN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
 XTH1A TH1 T5 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 XTH1B T1 T2 TH1 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 
 * switch T2 to VIN and VHIGH
-XTL2A T2 T3 TL2 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
-XTL2B TL2 T1 VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
+XTL2A T2 T3 TL2 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
+XTL2B TL2 T1 VIN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
 XTH2A TH2 T1 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 XTH2B T2 T3 TH2 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 
 * switch T3 to VIN and VHIGH
-XTL3A T3 T4 TL3 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
-XTL3B TL3 T2 VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
+XTL3A T3 T4 TL3 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
+XTL3B TL3 T2 VIN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
 XTH3A TH3 T2 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 XTH3B T3 T4 TH3 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 
 * switch T4 to VIN and VHIGH
-XTL4A T4 T5 TL4 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
-XTL4B TL4 T3 VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
+XTL4A T4 T5 TL4 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
+XTL4B TL4 T3 VIN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
 XTH4A TH4 T3 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 XTH4B T4 T5 TH4 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 
 * switch T5 to VIN and VHIGH
-XTL5A T5 T1 TL5 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
-XTL5B TL5 T4 VIN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pair 0.6 MOhm tt, 29 MOhm ss_cold
+XTL5A T5 T1 TL5 VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
+XTL5B TL5 T4 VIN VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; refill, 1 um long passes 2.4x the ss_cold current per um of 0.5 um
 XTH5A TH5 T4 VHIGH VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 XTH5B T5 T1 TH5 VHIGH sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; pair 1.1 MOhm tt, 5 pA off at tt
 

@@ -24,12 +24,12 @@ xpgload pgb pg vhigh 0 sg13g2_inv_1
 vload vhigh sink 0
 xload sink 0 load_sink iload={iload}
 
-* settle 12 periods, average the last 3, hold 9
+* settle 16 periods, average the last 4, hold 9
 bphase phase 0 v = v(xdut.a1) / v(target)
 xprobe phase probed period_count periods=4
-xwindow phase window period_count periods=9
-xhold phase hold period_count periods=12
-xend phase done period_count periods=21
+xwindow phase window period_count periods=12
+xhold phase hold period_count periods=16
+xend phase done period_count periods=25
 
 * start near the operating point, with the ring broken open
 .ic v(vin)={vdd} v(vhigh)={2 * vdd - 0.03}
@@ -41,7 +41,9 @@ set num_threads=1
 * Probe four ring periods on a stiff servo (100 kOhm), for the period and
 * the doubler's draw. The runs that follow use a soft servo, which lets VIN
 * ripple as it will in the hold, and start it from that draw. Its gain
-* settles about 30 pF on VIN within a period, and never falls below 100 nS.
+* settles about 30 pF on VIN within a period. A floor of 100 nS on it
+* kept VIN from rippling at ss_cold, where 0.03/period is 1.5 nS, and the
+* held draw then missed by 4 mV.
 stop when v(probed) > 0.5
 tran 10n 100 0 2u
 meas tran probe_start when v(phase)=0.6 rise=3
@@ -52,9 +54,6 @@ meas tran probe_dark avg v(xservo.dark) from=$&probe_start to=$&probe_end
 let draw = probe_draw - probe_dark
 set draw = $&draw
 let soft = 0.03 / period
-if soft < 100
-  let soft = 100
-end
 set soft = $&soft
 let step_limit = period / 400
 set step_limit = $&step_limit
@@ -69,7 +68,7 @@ stop when v(done) > 0.5
 tran 10n 100 0 $step_limit
 
 set filetype=binary
-write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target)
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 .endc
 
 .end

@@ -2,10 +2,10 @@ Upper DLS ring on held top plates
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 
-* supplies at their settled start-up values
+* supplies early in the start-up: VHIGH only 0.1 V above VIN
 VINS vin_source 0 {vdd}
 RINS vin_source VIN 1k
-VHIS vhigh_source 0 {1.8*vdd}
+VHIS vhigh_source 0 {vdd + 0.1}
 RHIS vhigh_source VHIGH 1k
 
 XRING VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
@@ -19,7 +19,7 @@ RA4 A4 0 1k
 RA5 A5 0 1k
 
 * kick
-.ic v(T1)={vdd} v(T2)={1.8*vdd}
+.ic v(T1)={vdd} v(T2)={vdd + 0.1}
 
 .control
 set num_threads=1

@@ -123,6 +123,19 @@ def swing_ratio(time, plates, low, high, start, stop):
     return float(min(swings) / span)
 
 
+def lowest_relative(time, plates, reference, start, stop):
+    """Lowest level of any plate minus the reference, sample by sample, in [start, stop]."""
+    if not plates:
+        raise MeasureError("no plates to measure")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("the plate window holds no samples")
+    lows = [np.min(plate[window] - reference[window]) for plate in plates]
+    if any(np.isnan(low) for low in lows):
+        raise MeasureError("a plate holds no number in its window")
+    return float(min(lows))
+
+
 def worst(values, bound):
     """Worst of several corner results against a lower ('min') or upper ('max') bound."""
     if bound not in ("min", "max"):

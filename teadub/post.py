@@ -19,8 +19,9 @@ def _emit(name, value):
 
 
 def doubler(folder):
+    plates = [f"v(xdut.t{k})" for k in range(1, 6)]
     names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)"]
-    time, vec = read(folder / "doubler.raw", names)
+    time, vec = read(folder / "doubler.raw", names + plates)
     phase, target = vec["v(xdut.a1)"], vec["v(target)"]
 
     # hold window in whole ring periods
@@ -48,6 +49,9 @@ def doubler(folder):
     _emit("vhigh", vhigh)
     _emit("vhigh_trough", float(np.min(vec["v(vhigh)"][window])))
     _emit("ratio", vhigh / vin)
+    # lowest top-plate level relative to VIN: below zero, a plate fell under VIN
+    _emit("plate_low", measure.lowest_relative(
+        time, [vec[p] for p in plates], vec["v(vin)"], start, stop))
     _emit("iin", iin * 1e9)
     _emit("efficiency", efficiency)
     _emit("frequency", periods / (stop - start))

@@ -132,3 +132,40 @@ def test_whole_periods_need_two_edges():
     phase = np.where(time > 0.5, 0.3, 0.0)
     with pytest.raises(MeasureError, match="no whole period"):
         measure.whole_periods(time, phase, 0.15)
+
+
+def test_lowest_relative_known():
+    print("checks: lowest plate level under VIN, from two sines of known dip")
+    time = np.linspace(0, 1e-3, 2001)
+    vin = np.full_like(time, 0.25)
+    deep = 0.30 + 0.15 * np.sin(2 * np.pi * 2e3 * time)   # dips 0.10 V under VIN
+    shallow = 0.30 + 0.06 * np.sin(2 * np.pi * 2e3 * time)  # stays above VIN
+    for plates in ([deep, shallow], [shallow, deep]):
+        low = measure.lowest_relative(time, plates, vin, 0, 1e-3)
+        print(f"lowest = {low:.4f} V, expected -0.1000 V")
+        assert low == pytest.approx(-0.10, abs=1e-3)
+    above = measure.lowest_relative(time, [shallow], vin, 0, 1e-3)
+    assert above == pytest.approx(-0.01, abs=1e-3)
+
+
+def test_lowest_relative_follows_the_reference():
+    print("checks: the level is taken against VIN sample by sample, not its mean")
+    time = np.linspace(0, 1e-3, 1001)
+    vin = 0.25 + 0.05 * (time > 0.5e-3)
+    plate = np.full_like(time, 0.28)
+    low = measure.lowest_relative(time, [plate], vin, 0, 1e-3)
+    assert low == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_lowest_relative_empty_or_garbled_fails():
+    print("checks: no plates, an empty window or a NaN sample fails")
+    time = np.linspace(0, 1e-3, 11)
+    vin = np.full_like(time, 0.25)
+    with pytest.raises(MeasureError):
+        measure.lowest_relative(time, [], vin, 0, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.lowest_relative(time, [vin + 0.1], vin, 2e-3, 3e-3)
+    bad = vin + 0.1
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lowest_relative(time, [bad], vin, 0, 1e-3)

@@ -29,6 +29,7 @@ def test_doubler_known(simulate):
     assert figures["ratio"] == pytest.approx(0.58 / 0.3, rel=1e-3)
     assert figures["frequency"] == pytest.approx(1e4, rel=1e-3)
     assert figures["vhigh"] == pytest.approx(0.58, abs=1e-4)
+    assert figures["plate_low"] == pytest.approx(-0.11, abs=1e-3)
 
 
 def test_doubler_vin_off_target_fails(simulate):
