@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff tables
+.PHONY: all venv sim test pytest signoff tables layout rules crossings
 
 all: sim
 
@@ -20,13 +20,26 @@ venv: $(VENV)/ready
 sim: venv
 	signoff sim signoff/teadub.toml doubler --corner tt
 
-# measurement tests, then the whole sign-off of every configuration
-test: pytest signoff
+# measurement tests, the drawn blocks' own rule check, then the whole sign-off of every configuration
+test: pytest rules signoff
+
+# drawn blocks from the kit's PCells
+DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc
+layout: venv
+	$(PY) layout/core.py $(DRAWN)
+
+# latch-up and wide-metal spacing on every drawn block
+rules: layout
+	$(PY) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# each block's shortest bench at the crossings, outside CI
+crossings: venv
+	signoff sim tb/crossings.toml ring_lo ring_hi sc pgood --schematic -j 4 --out build/crossings
 
 pytest: venv
 	$(PY) -m pytest -v -s tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

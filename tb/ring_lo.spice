@@ -3,11 +3,10 @@ Lower DLS ring from rest, on the gate loads of sc
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 
-* VIN ideal, since a source resistance stalled the time step at 0.40 V;
-* VHIGH held at twice VIN so the plates sit as in use
+* Supplies are ideal, since a source resistance on VIN or VHIGH stalled the
+* time step at 0.40 V. VHIGH is held at twice VIN so the plates sit as in use.
 VINS VIN 0 {vdd}
-VHIS vhigh_source 0 {2 * vdd}
-RHIS vhigh_source VHIGH 1k
+VHIS VHIGH 0 {2 * vdd}
 
 XRING VIN 0 A1 A2 A3 A4 A5 teadub_ring_lo
 XHI VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
@@ -19,13 +18,15 @@ XSC VIN VHIGH 0 A1 A2 A3 A4 A5 T1 T2 T3 T4 T5 teadub_sc
 .control
 set num_threads=1
 
-* probe until the ring shows three rising edges on A1, from rest
+* Probe until the ring shows three rising edges on A1, from rest. The step
+* limits are small because the extracted ring stalled ngspice's time step
+* at ss_cold, 0.40 V, with limits ten times larger.
 set probe = 0.001
 set edges = 0
 set tries = 0
 while $tries < 5
   let span = $probe
-  let step = span / 2000
+  let step = span / 20000
   tran $&step $&span
   let middle = mean(v(vin)) / 2
   let count = length(time)
@@ -60,7 +61,7 @@ set first = $&first
 
 * rerun for a fixed count of periods
 let span = $first + 5 * $period
-let step = $period / 400
+let step = $period / 2000
 tran $&step $&span
 let middle = mean(v(vin)) / 2
 let count = length(time)
