@@ -363,14 +363,23 @@ JOG_Y = 16.0
 
 # place rails and the switch row by y
 VSS_Y, VIN_Y, VHIGH_Y = -0.9, 4.4, 10.3
-# Phases two apart sit side by side, since they swing nearly together and
-# their coupling costs the ring less than a neighbour's would.
-A_Y = {1: -2.4, 3: -3.8, 5: -5.2, 2: -6.6, 4: -8.0}
 T_Y = {1: 11.4, 2: 12.2, 3: 13.0, 4: 13.8, 5: 14.6}
 SWITCH_Y = 5.2
 PRECHARGE_Y = 6.0
 
+# Bottom-plate drivers sit side by side in this order, so each pair of
+# neighbours shares a phase and only A5 spans the cluster.
+DRIVER_ORDER = (1, 3, 5, 2, 4)
+DRIVER_PITCH = 4.8
 
+# A1 to A4 share one track in the order A2, A4, A1, A3, so phases two apart
+# sit side by side. Those swing nearly together, and their coupling costs the
+# ring less than a neighbour's would.
+A_Y = {2: -2.4, 4: -2.4, 1: -2.4, 3: -2.4, 5: -3.8}
+
+# run the bottom plates out of the cluster on Metal4 by y
+B_Y = {1: 1.05, 4: 1.05, 2: 2.05, 3: 2.05, 5: 2.05}
+B_WIDTH = 0.4
 
 
 def driver():
@@ -529,22 +538,16 @@ def precharge():
 def draw_sc():
     top = gdstk.Cell("teadub_sc")
     drv, sw, grp = driver(), switch(), group()
-
-    # place stage k under group k, its bottom-plate strap at tap[k]
     tap = {k: 2 * (k - 1) * SC_PITCH + CENTRE for k in range(1, 6)}
-    drv_x = {k: tap[k] - 3.1 for k in tap}
-    sw_x = {k: drv_x[k] + 6.5 for k in tap}
+    sw_x = {k: tap[k] + 3.4 for k in tap}
     a_taps = {j: [] for j in tap}
     t_taps = {j: [] for j in tap}
 
+    # place group k with its switch pair
     for k in tap:
         after, before = k % 5 + 1, (k - 2) % 5 + 1
         place(top, grp, 2 * (k - 1) * SC_PITCH, ARRAY_Y)
-        place(top, drv, drv_x[k], 0)
         place(top, sw, sw_x[k], SWITCH_Y)
-
-        # run the bottom-plate strap down to the driver output
-        rect(top, "Metal4", tap[k] - 0.4, 1.05, tap[k] + 0.4, ARRAY_Y - 0.6)
 
         # jog the top-plate strap aside and drop it onto its T rail
         x = tap[k] + 1.5
@@ -554,13 +557,6 @@ def draw_sc():
         box(top, "Via3", x, T_Y[k], 0.19, 0.19)
         t_taps[k].append(x)
 
-        # drop the driver gates to the A rails
-        for dx, phase in ((0.49, before), (2.09, after)):
-            x = drv_x[k] + dx
-            rect(top, "Metal2", x - 0.15, A_Y[phase] - 0.2, x + 0.15, 0.85)
-            box(top, "Via2", x, A_Y[phase], 0.19, 0.19)
-            a_taps[phase].append(x)
-
         # raise the switch gates and output to the T rails
         for dx, plate in ((0.49, before), (2.69, after), (3.8, k)):
             x = sw_x[k] + dx
@@ -569,12 +565,62 @@ def draw_sc():
             box(top, "Via2", x, T_Y[plate], 0.19, 0.19)
             t_taps[plate].append(x)
 
+    # Cluster the drivers under group 3, with driver 3's output 1.8 um right
+    # of its tap. Switch 3's Metal2 drop to VSS then passes between drivers 3
+    # and 5, over 1.2 um from either A4 gate drop.
+    first_x = tap[3] + 1.8 - 3.1 - DRIVER_PITCH
+    drv_x = {k: first_x + i * DRIVER_PITCH for i, k in enumerate(DRIVER_ORDER)}
+    out_x = {k: drv_x[k] + 3.1 for k in drv_x}
+    for k in DRIVER_ORDER:
+        after, before = k % 5 + 1, (k - 2) % 5 + 1
+        place(top, drv, drv_x[k], 0)
+
+        # drop the driver gates to the A rails
+        for dx, phase in ((0.49, before), (2.09, after)):
+            x = drv_x[k] + dx
+            rect(top, "Metal2", x - 0.15, A_Y[phase] - 0.2, x + 0.15, 0.85)
+            box(top, "Via2", x, A_Y[phase], 0.19, 0.19)
+            a_taps[phase].append(x)
+
+    # merge the driver wells
+    rect(top, "NWell", drv_x[DRIVER_ORDER[0]] - 1.84, 1.69, drv_x[DRIVER_ORDER[-1]] + 2.89, 3.81)
+
     # draw each ring rail only as long as its taps need
     for prefix, rails, taps, width in (("A", A_Y, a_taps, 0.24), ("T", T_Y, t_taps, 0.3)):
         for j, y in rails.items():
             left, right = min(taps[j]) - 0.3, max(taps[j]) + 0.3
             rect(top, "Metal3", left, y - width / 2, right, y + width / 2)
             port(top, "Metal3", f"{prefix}{j}", left + 0.15, y)
+
+    # run each bottom-plate strap down to its track
+    half = B_WIDTH / 2
+    for k in tap:
+        rect(top, "Metal4", tap[k] - 0.4, B_Y[k] - half, tap[k] + 0.4, ARRAY_Y - 0.6)
+
+    # run B1 and B4 level with their outputs
+    rect(top, "Metal4", tap[1] - 0.4, B_Y[1] - half, out_x[1] + half, B_Y[1] + half)
+    rect(top, "Metal4", out_x[4] - half, B_Y[4] - half, tap[4] + 0.4, B_Y[4] + half)
+
+    # jog B3 back to its tap clear of the driver gates
+    rect(top, "Metal4", out_x[3] - half, 1.05 - half, out_x[3] + half, B_Y[3] + half)
+    rect(top, "Metal4", tap[3] - 0.4, B_Y[3] - half, out_x[3] + half, B_Y[3] + half)
+
+    # bridge B2 on Metal5 over the outputs of drivers 5 and 3, then turn left
+    drop_x = tap[3] - 1.6
+    stack(top, out_x[2], 1.05, 4, 5)
+    stack(top, drop_x, 1.05, 4, 5)
+    rect(top, "Metal5", drop_x - half, 1.05 - half, out_x[2] + half, 1.05 + half)
+    rect(top, "Metal4", drop_x - half, 1.05 - half, drop_x + half, B_Y[2] + half)
+    rect(top, "Metal4", tap[2] - 0.4, B_Y[2] - half, drop_x + half, B_Y[2] + half)
+
+    # run B5 right and bridge it on Metal5 over the B4 strap
+    y = B_Y[5]
+    rect(top, "Metal4", out_x[5] - half, 1.05 - half, out_x[5] + half, y + half)
+    rect(top, "Metal4", out_x[5] - half, y - half, tap[4] - 1.2 + half, y + half)
+    stack(top, tap[4] - 1.2, y, 4, 5)
+    stack(top, tap[4] + 1.2, y, 4, 5)
+    rect(top, "Metal5", tap[4] - 1.2 - half, y - half, tap[4] + 1.2 + half, y + half)
+    rect(top, "Metal4", tap[4] + 1.2 - half, y - half, tap[5] + 0.4, y + half)
 
     # place the input units left of the array and the store unit right of it
     inputs_x, store_x = -SC_PITCH, 10 * SC_PITCH
