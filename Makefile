@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff tables layout rules crossings
+.PHONY: all venv sim test pytest signoff tables layout rules crossings extract
 
 all: sim
 
@@ -28,6 +28,14 @@ DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc
 layout: venv
 	$(PY) layout/core.py $(DRAWN)
 
+# extracted netlists, fingers merged, for every simulation of a drawn block
+extract: layout
+	mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+	  signoff extract layout/extract.toml $$cell || exit 1; \
+	  $(PY) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # latch-up and wide-metal spacing on every drawn block
 rules: layout
 	$(PY) layout/rules.py $(DRAWN:%=build/gds/%.gds)
@@ -39,7 +47,7 @@ crossings: venv
 pytest: venv
 	$(PY) -m pytest -v -s tests
 
-signoff: venv layout
+signoff: venv extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
