@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff tables layout rules crossings extract
+.PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots
 
 all: sim
 
@@ -35,6 +35,10 @@ extract: layout
 	  signoff extract layout/extract.toml $$cell || exit 1; \
 	  $(PY) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# layout pictures for the README (doc/img/ holds the committed copies)
+plots: layout
+	$(PY) layout/plot.py $(DRAWN:%=build/gds/%.gds) doc/img
 
 # latch-up and wide-metal spacing on every drawn block
 rules: layout

@@ -114,7 +114,7 @@ def cut(cell, layer, x, y):
 # ring_lo stage pitch and the centre line of its Metal2 links
 LO_PITCH = 4.0
 STAGES = 5
-LO_LINK = 10.23
+LO_LINK = 14.56
 
 
 def link_pad(cell, x):
@@ -126,75 +126,75 @@ def link_pad(cell, x):
 def ring_lo_stage():
     cell = gdstk.Cell("teadub_ring_lo_stage")
 
-    # Fold PF into two halves of 16 fingers
-    half = device("pmos", w="8u", l="0.13u", ng=16)
+    # Fold PF into two halves of 24 fingers
+    half = device("pmos", w="12u", l="0.13u", ng=24)
     for x in (0.9, 1.94):
         place(cell, half, x, 0, rotation=math.pi / 2)
-    rect(cell, "NWell", 0.09, -1.49, 2.25, 8.77)
+    rect(cell, "NWell", 0.09, -1.49, 2.25, 12.85)
 
     # Contact the gate strap only at its top end. Metal1 along the whole strap
-    # would add about 1 fF from each ring node to the PF drain and source ends.
-    rect(cell, "GatPoly", 1.02, 0.34, 1.32, 8.205)
-    for finger in (14, 15):
+    # would add about 2 fF from each ring node to the PF drain and source ends.
+    rect(cell, "GatPoly", 1.02, 0.34, 1.32, 12.285)
+    for finger in (22, 23):
         y = 0.405 + 0.51 * finger
         rect(cell, "Cont", 1.09, y - 0.08, 1.25, y + 0.08)
-    rect(cell, "Metal1", 1.09, 7.415, 1.25, 9.1)
+    rect(cell, "Metal1", 1.09, 11.495, 1.25, 13.18)
 
     # Run the PF drains out to the VSS bars
-    rect(cell, "Metal1", 0.0, -0.25, 0.2, 7.88)
-    rect(cell, "Metal1", 2.14, -0.25, 2.34, 9.5)
-    for strip in range(1, 17, 2):
+    rect(cell, "Metal1", 0.0, -0.25, 0.2, 11.96)
+    rect(cell, "Metal1", 2.14, -0.25, 2.34, 13.58)
+    for strip in range(1, 25, 2):
         y = 0.07 + 0.51 * strip
         rect(cell, "Metal1", 0.2, y, 0.4, y + 0.16)
         rect(cell, "Metal1", 1.94, y, 2.14, y + 0.16)
 
     # Collect the PF sources (LD) on Metal2
-    for strip in range(0, 17, 2):
+    for strip in range(0, 25, 2):
         y = 0.15 + 0.51 * strip
         for x in (0.65, 1.69):
             rect(cell, "Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
             cut(cell, "Via1", x, y)
-    rect(cell, "Metal2", 0.5, 0.005, 0.8, 8.455)
-    rect(cell, "Metal2", 1.54, 0.005, 1.84, 8.455)
-    rect(cell, "Metal2", 0.5, 8.155, 1.84, 8.455)
+    rect(cell, "Metal2", 0.5, 0.005, 0.8, 12.535)
+    rect(cell, "Metal2", 1.54, 0.005, 1.84, 12.535)
+    rect(cell, "Metal2", 0.5, 12.235, 1.84, 12.535)
 
     # Stack NI and PI on one gate line
-    place(cell, device("nmos", w="0.5u", l="0.3u", ng=1), 0.34, 9.08)
-    place(cell, device("pmos", w="2u", l="0.13u", ng=1), 0.425, 10.88)
-    rect(cell, "Metal1", 0.41, 8.3, 0.57, 9.1)
-    rect(cell, "Metal1", 1.005, 9.5, 1.25, 10.95)
-    rect(cell, "GatPoly", 0.68, 9.7, 0.98, 10.63)
-    rect(cell, "GatPoly", 0.765, 10.55, 0.895, 10.75)
+    place(cell, device("nmos", w="0.75u", l="0.3u", ng=1), 0.34, 13.16)
+    place(cell, device("pmos", w="3u", l="0.13u", ng=1), 0.425, 15.21)
+    rect(cell, "Metal1", 0.41, 12.38, 0.57, 13.18)
+    rect(cell, "Metal1", 1.005, 13.58, 1.25, 15.28)
+    rect(cell, "GatPoly", 0.68, 13.78, 0.98, 14.96)
+    rect(cell, "GatPoly", 0.765, 14.88, 0.895, 15.08)
 
     # Contact the input left of the gate line
-    rect(cell, "GatPoly", 0.38, 10.08, 0.98, 10.38)
-    rect(cell, "Cont", 0.45, 10.15, 0.61, 10.31)
-    rect(cell, "Metal1", 0.425, 10.005, 0.635, 10.455)
+    rect(cell, "GatPoly", 0.38, 14.41, 0.98, 14.71)
+    rect(cell, "Cont", 0.45, 14.48, 0.61, 14.64)
+    rect(cell, "Metal1", 0.425, 14.335, 0.635, 14.785)
     link_pad(cell, 0.53)
 
     # Take the output from the NI and PI drains
     link_pad(cell, 1.13)
 
     # Place NF beside PF, its gate contacted on the link line
-    place(cell, device("nmos", w="8u", l="0.5u", ng=1), 2.56, 2.0)
-    rect(cell, "GatPoly", 2.9, 10.1, 3.4, 10.38)
-    rect(cell, "Cont", 3.07, 10.15, 3.23, 10.31)
-    rect(cell, "Metal1", 3.045, 10.005, 3.255, 10.455)
+    place(cell, device("nmos", w="12u", l="0.5u", ng=1), 2.56, 2.33)
+    rect(cell, "GatPoly", 2.9, 14.43, 3.4, 14.71)
+    rect(cell, "Cont", 3.07, 14.48, 3.23, 14.64)
+    rect(cell, "Metal1", 3.045, 14.335, 3.255, 14.785)
     link_pad(cell, 3.15)
 
     # Join the PI and NF sources (LU)
-    rect(cell, "Metal1", 0.495, 12.8, 0.655, 13.26)
-    rect(cell, "Metal1", 0.495, 13.1, 2.79, 13.26)
-    rect(cell, "Metal1", 2.63, 9.9, 2.79, 13.26)
+    rect(cell, "Metal1", 0.495, 18.13, 0.655, 18.59)
+    rect(cell, "Metal1", 0.495, 18.43, 2.79, 18.59)
+    rect(cell, "Metal1", 2.63, 14.23, 2.79, 18.59)
 
     # Run the NF drain up to the VIN rail
-    rect(cell, "Metal1", 3.51, 9.9, 3.67, 13.6)
+    rect(cell, "Metal1", 3.51, 14.23, 3.67, 18.93)
 
     # Tie the PF well, the substrate and the PI well
     place(cell, device("ntap1", w="1u", l="1u"), 0.67, -1.25)
     place(cell, device("ptap1", w="1u", l="1u"), 2.65, -1.25)
-    place(cell, device("ptap1", w="0.7u", l="0.7u"), 1.6, 9.1)
-    place(cell, device("ntap1", w="1u", l="1u"), 1.6, 13.5)
+    place(cell, device("ptap1", w="0.7u", l="0.7u"), 1.6, 13.18)
+    place(cell, device("ntap1", w="1u", l="1u"), 1.6, 18.83)
     return cell
 
 
@@ -209,10 +209,10 @@ def draw_ring_lo():
 
     # Draw the rails and the shared PI well
     rect(top, "Metal1", 0, -1.25, width, -0.25)
-    rect(top, "Metal1", 0, 13.5, width, 14.5)
-    rect(top, "NWell", 0, 10.57, width, 14.74)
+    rect(top, "Metal1", 0, 18.83, width, 19.83)
+    rect(top, "NWell", 0, 14.9, width, 20.07)
     port(top, "Metal1", "VSS", 0.5, -0.75)
-    port(top, "Metal1", "VIN", 0.5, 14.0)
+    port(top, "Metal1", "VIN", 0.5, 19.33)
 
     # Link each stage to the gates of the next
     for k in range(STAGES):
@@ -224,8 +224,8 @@ def draw_ring_lo():
     rect(top, "Metal2", 0, LO_LINK - 0.14, 0.675, LO_LINK + 0.14)
     for x in (0.145, width - 0.145):
         cut(top, "Via2", x, LO_LINK)
-        rect(top, "Metal3", x - 0.145, LO_LINK - 0.145, x + 0.145, 14.15)
-    rect(top, "Metal3", 0, 13.85, width, 14.15)
+        rect(top, "Metal3", x - 0.145, LO_LINK - 0.145, x + 0.145, 19.48)
+    rect(top, "Metal3", 0, 19.18, width, 19.48)
     return top
 
 

@@ -14,6 +14,8 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The PMOS feedback device's bulk on the output made the ring slower (556 Hz), because the well capacitance lands on the output.
 - The sizing table of zero-VGS current is taken at W = 1 um and hides strong width effects (NMOS current per um rises with width, PMOS current per um falls). The first sizing followed it the wrong way. A finger-width sweep is not in the tables yet.
 - The n-well's junction to the substrate, folded into the PMOS feedback device's drain area (about 19 fF), stalled ngspice's time step whenever VIN had a source resistance ('timestep too small', trouble with node VIN). It is left out of the schematic, which makes the ring slightly slower, so the figures are pessimistic.
+- Each PMOS feedback device's n-well moved from its source to VSS. The forward body bias ran ring_lo alone (20 fF a node) at 2.40 kHz against 1.63 kHz at tt and 35.6 Hz against 24.7 Hz at ss_cold, 0.25 V. Its source junction is forward biased by LD_k. At ff_hot, 0.40 V and 70 C, one 16 um feedback device with its source held at the full 0.40 V passes 1.87 nA into its well (PSP junction model, scratch operating point), and the kit's vertical PNP (pnpMPA, 2 um2 emitter) passes 0.14 nA at 0.40 V. Both flow to VSS, since the well and the substrate are both there. In use LD_k sits near VSS except while its stage switches, so the average is far smaller; the no-load input current at ff_hot is in the results table.
+- After the drivers' phase rails were shortened the extracted doubler ran its ring at 40.7 Hz at ss_cold, 0.25 V, and the ratio was 1.471. The phases carry a fixed external load (two drivers' gates and about 2 fF of wire), so a wider ring is faster. Twice the width ran at 57.6 Hz (ratio 1.615) but drew 2.01 nA at tt with no load, over the 2 nA limit. 1.5 times runs at 50.9 Hz (ratio 1.569, mismatch samples 1.552 to 1.582) and draws 1.74 nA at tt (`signoff sim` doubler runs with the other blocks extracted).
 - The ring files first carried their size comments after `$`, which KLayout's SPICE reader takes as net names. They use `;`, which ngspice and KLayout both read.
 
 ## Switched-capacitor network (sc)
@@ -22,6 +24,16 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - Widening every switch at once tripled the block's quiescent draw (0.535 nA against 0.233 nA), from top-plate gate and junction charge. The final sizes draw 0.386 nA at tt with a 12 kHz scratch ring.
 - With 2 pF flying capacitors and the real ring_lo at 1.8 kHz, VHIGH at 2 nA was 0.479 V at tt (doubler bench, scratch run), below the 0.54 V limit, because R_out = 1/(5 f C_fly) is about 50 MOhm. Scratch doubler runs at tt with 4, 5 and 6 pF gave 0.548, 0.560 and 0.567 V. C_fly is 5 pF, in five 1 pF units.
 - The MIM bottom plate's parasitic on B_k (about 10 fF) is not in the schematic, because B_k is inside the leaf. A bench-only 10 fF on each B_k cost 0.03 nA at 1.94 kHz (scratch run).
+
+- The refill pairs (top-plate NMOS pairs to VIN) at 0.5 um left each low top plate about 150 mV under VIN at ss_cold, 0.25 V, for half a period, because their gates are the neighbouring top plates, which reach only 0.30 to 0.40 V there. At L = 1 um and 1 um wide they pass 2.4 times the current per um. The doubler bench now prints the lowest top-plate level relative to VIN (plate_low): -48 mV on the schematic and -104 mV on the extracted core at ss_cold, 0.25 V, where the plates carry about 60 fF of wiring each.
+- C_fly is 4 pF (four units). With 5 pF the start-up at tt took about 5.2 ms; with 4 pF and the faster rings it takes about 4.1 ms.
+- Drawn with the bottom-plate driver of B_k under capacitor group k, the phase rails ran under the whole array and carried 9.8 to 15.6 fF each, which slowed ring_lo by about 15% (2.11 kHz against 2.47 kHz at tt in the doubler). The five drivers now sit in one cluster in the order 1, 3, 5, 2, 4, where neighbours share a phase, and the rails carry 1.9 to 3.5 fF. B_k runs up to about 100 um of Metal4 instead, which only the drivers see.
+
+## Upper ring (ring_hi)
+
+- With ring_lo's sizes ring_hi stopped at ss_cold (swing 0): every NMOS has its source between VIN and VHIGH over a bulk at VSS, and its plates carry 4 pF each. Its PMOS feedback wells moved to VIN, and a search over the ring_hi bench with VHIGH 0.1 V above VIN at the three corners and both VIN ends gave NF 16 um at L = 3 um, PI 8 um at L = 0.3 um, NI 2 um at L = 1 um and PF 32 um in 64 fingers. A 1 um long NF stopped at ss_cold, 0.40 V, and a 0.13 um PI lost swing at ff_hot (0.86), since its leakage when off fights the pull-down. The smallest swing is 0.910 at ff_hot, 0.25 V.
+- A stronger ring_hi costs efficiency at tt, because it draws from VHIGH while the plates drive it: VHIGH at 2 nA fell from 0.563 V to 0.541 V with NF 16 um at L = 1 um, and to 0.551 V with the final sizes (scratch doubler runs, schematic).
+- Written as 64 separate fingers, as Magic extracts it, ring_hi stayed still at ss_cold, 0.40 V, with three top plates 50 to 110 mV under VIN, while the same device written with ng=64 ran. Every channel current into those plates pointed up, so the pull-down was ngspice's gmin (1e-12 S by default), which it places across every device junction. At ss_cold the ring's currents are picoamps, and 64 fingers put 64 such conductances on a node. Every configuration sets gmin to 1e-15 S. The extracted ring then swings 0.964 at ss_cold, 0.40 V.
 
 ## Power-good detector (pgood)
 
@@ -35,6 +47,20 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The 3-sigma mismatch of the rising threshold is about 35 mV against a 15 mV budget, and the hysteresis is 60 to 114 mV against 40 mV. Both rows pass with margin. The detector draws 46.5 pA at VHIGH = 0.60 V and goes past 50 pA above about 0.65 V.
 
 
+## Crossings
+
+`make crossings` runs each block's shortest bench on the schematics at the corners that the specification's ranges allow beyond the three sign-off corners (tb/crossings.toml): ss at 70 C and ff at 0 C, each at 0.25 and 0.40 V, and tt, ss and ff with the passives at the opposite extreme from the transistors. Its last run (ring_lo 1.5 times wider, gmin 1e-15 S) met every row at every crossing, and nothing needed mending.
+
+| Bench | Row | Worst figure | Where |
+|---|---|---|---|
+| ring_lo | swing, at least 0.9 | 0.993 | ss, passives bcs, 0.25 V |
+| ring_hi | swing, at least 0.9 | 0.910 | ff, passives wcs, 0.25 V |
+| sc | ratio at 0.1 nA, at least 1.5 | 1.550 | ss, passives bcs, 0.25 V |
+| pgood | rise, 0.34 to 0.50 V | 0.399 to 0.456 V | ff passives wcs, ss passives bcs |
+| pgood | hysteresis, at least 20 mV | 62.0 mV | ff, passives wcs |
+
+The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ring_lo at 3.1 kHz, near tt. The least margin is at ss with the passives at bcs, where ring_lo runs at 57.7 Hz, and at ff with wcs passives for ring_hi's swing.
+
 ## Benches
 
 - ngspice's DC sweeps at ss_cold were distorted by the default gmin of 1e-12 S, since the detector's currents there are about 0.1 pA. Its thresholds are judged only from transient runs.
@@ -42,6 +68,9 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - pgood runs stopped with 'timestep too small' near the trip point in one mismatch sample at a maximum step of ramp/10000, ramp/40000 and ramp/80000. The step is ramp/200000, which passed that sample.
 - The whole IP stopped with 'timestep too small' within the first 100 us whenever the maximum time step was large (1 ms, 50 us, 20 us), and it ran with 2 us at tt. The smallest step ngspice allows scales with the maximum step, and the kit's cap_cmim carries a 55 mOhm series resistance, so the benches cap the step at 1/400 of the probed ring period.
 - Resuming a transient after `stop when` stalled the time step at the next ring edge, so no bench resumes a run. Each run stops once, on an XSPICE frequency divider that counts ring edges.
+- The doubler's servo had a floor of 100 nS on its soft gain. At ss_cold the period is about 20 ms and 0.03/period is 1.5 nS, so the floor held VIN 60 times stiffer than meant, VIN did not ripple during the settling, and the held draw missed: VIN sagged 4 to 5 mV in the hold and one mismatch sample was refused. Without the floor, and with 16 settling periods and a 4-period average, VIN sits within 0.6 mV in every sample at ss_cold.
+- The ring_lo bench stalled ngspice's time step at 0.40 V with a 1 kOhm source on VIN or VHIGH, and on the extracted ring at ss_cold, 0.40 V with a step limit of a 2000th of the probe. Its supplies are ideal and its step limits ten times smaller.
+- Magic writes every finger of a kit PCell as its own device. With the extracted netlists a start-up run at tt took 21 minutes and a doubler run about 9. `layout/fingers.py` merges parallel fingers into one device with m, which gave the same doubler figures to four digits in 23 s. Note that a merged device takes one mismatch draw scaled for its whole area.
 - A stiff servo (10 uA/V) held VIN during the settling, but the doubler drew about 2% more once VIN rippled freely in the hold, so VIN sagged 2.4 mV with a planted fault. The settling runs on a soft servo (about 30 pF of VIN settled in a period, at least 100 nS) from the draw that the stiff probe measured, and VIN then sits within 0.5 mV at tt.
 - At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
 
@@ -59,6 +88,13 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 | startup_low (at most 250 ms) | 1 | C_fly 5 pF, C_store 2 pF, C_in 3 pF | 349.7 ms at ss_cold, VHIGH settling at 0.272 V | signoff run, ss_cold |
 | startup_low | 2 | C_store 1 pF, C_in 2 pF | 184.4 ms at ss_cold (met), VHIGH still settling at 0.273 V | signoff run, ss_cold |
 | ratio_light (at least 1.5) | 1 | C_store 1 pF, C_in 2 pF, servo with integral term | 1.146 at ss_cold 0.25 V, 1.481 at ss_cold 0.40 V | signoff run, doubler bench |
+| startup_2n | 4 | feedback wells forward biased, refill pairs 1 um long, ring_hi strengthened, C_fly 4 pF (kept) | 4.14 ms (met), VHIGH at 2 nA 0.551 V | signoff sim startup and doubler, tt, schematic |
+| ratio_light | 2 | feedback wells forward biased, refill pairs 1 um long, C_fly 5 pF | 1.570 at ss_cold 0.25 V, 1.644 at 0.40 V (met) | scratch doubler runs, schematic |
+| ratio_light | 3 | as 2 with C_fly 4 pF, ring_hi strengthened, servo without a gain floor | 1.538 (schematic), mismatch samples 1.471 to 1.540; 1.471 with ring_hi and sc extracted | signoff sim doubler, ss_cold |
+| ratio_light | 4 | ring_lo 1.5 times wider, drivers in one cluster (kept) | 1.569, mismatch samples 1.552 to 1.582 (met) | signoff sim doubler, ss_cold, ring_hi and sc extracted |
 | ring_hi_swing (at least 0.9) | 1 | ring_hi on the real sc loads | 0 at ss_cold | signoff run, ring_hi bench |
+| ring_hi_swing | 2 | PF wells at VIN, NF 16 um at L = 1 um, PI 4 um, NI 2 um at L = 1 um, VHIGH 0.1 V above VIN | 0.951 at ss_cold 0.25 V, 0 at ss_cold 0.40 V | signoff sim ring_hi, schematic |
+| ring_hi_swing | 3 | NF at L = 3 um, PI 8 um at L = 0.3 um, PF 32 um (kept) | 0.910 to 1.086 on the schematic, 0 extracted at ss_cold 0.40 V | signoff sim ring_hi |
+| ring_hi_swing | 4 | gmin 1e-15 S in every configuration | 0.910 to 0.967 extracted (met) | signoff sim ring_hi, extracted |
 
-The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8): about 7.5 pC on the five 5 pF flying capacitors alone, against roughly 1.5 nA to spare once the 2 nA load draws. Attempt 3 came within 0.18 ms of the limit but cut the margin on vhigh_2n, which binds, from 22 mV to 9 mV and lowers the ss_cold ratio, so attempt 2 is kept. A faster ring_lo is the remedy for all four rows, since it lets C_fly shrink. The crossing runs of each block at slow and cold, fast and hot at low supply, and passives against transistors have not been run outside CI yet.
+The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8). Attempts 1 to 3 ran a slower ring with 5 pF flying capacitors. The faster rings of attempt 4 let C_fly fall to 4 pF with VHIGH at 2 nA still above 0.54 V, and every row of the table is met on the schematic. The figures on the extracted core are in the README.
