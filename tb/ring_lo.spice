@@ -3,10 +3,11 @@ Lower DLS ring from rest, on the gate loads of sc
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 
-* Supplies are ideal, since a source resistance on VIN or VHIGH stalled the
-* time step at 0.40 V. VHIGH is held at twice VIN so the plates sit as in use.
-VINS VIN 0 {vdd}
-VHIS VHIGH 0 {2 * vdd}
+* supplies through 1 kOhm, VHIGH at twice VIN so the plates sit as in use
+VINS vin_source 0 {vdd}
+RINS vin_source VIN 1k
+VHIS vhigh_source 0 {2 * vdd}
+RHIS vhigh_source VHIGH 1k
 
 XRING VIN 0 A1 A2 A3 A4 A5 teadub_ring_lo
 XHI VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
@@ -19,8 +20,8 @@ XSC VIN VHIGH 0 A1 A2 A3 A4 A5 T1 T2 T3 T4 T5 teadub_sc
 set num_threads=1
 
 * Probe until the ring shows three rising edges on A1, from rest. The step
-* limits are small because the extracted ring stalled ngspice's time step
-* at ss_cold, 0.40 V, with limits ten times larger.
+* limits are small because ngspice's time step stalled at 0.40 V with limits
+* ten times larger, on the schematic at tt and on the extracted ring at ss_cold.
 set probe = 0.001
 set edges = 0
 set tries = 0

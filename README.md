@@ -1,6 +1,6 @@
 # Teadub
 
-Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices.
+Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices, and the two rings and the switched-capacitor network are drawn.
 
 ## Block diagram
 
@@ -20,35 +20,70 @@ Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.
                                        └────────────────────────────┘
 ```
 
-ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive.
+ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive. Each PMOS feedback device sits in an n-well tied to its ring's lower rail (VSS in ring_lo, VIN in ring_hi), and the forward body bias speeds both rings.
 
 ## Results
 
-Figures from `signoff run signoff/teadub.toml` on the schematic transistors with the estimated wire loads of `ip/teadub.spice`. No block is drawn yet, so no figure comes from an extracted layout, and there is no model yet.
+Every figure below comes from one `.ci/run` on a clean clone of this version (`signoff run` whole on the four configurations), unless the row says otherwise. "Extracted" means that ring_lo, ring_hi and sc ran as their extracted layouts (Magic's netlists with the fingers merged), with the schematic power-good detector, the kit inverter on PG and the estimated wires between the blocks in `ip/teadub.spice`. signoff labels such mixed runs "on the schematic", because part of the circuit is still a schematic. "Schematic" means all transistors from `ip/`. No figure comes from a model yet.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.562 V | tt | met |
-| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.94 to 1.98 at tt and ff_hot; 1.146 and 1.481 at ss_cold | all | missed at ss_cold |
-| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.966 to 1.968 | tt | met |
-| Start-up at 300 mV, 2 nA | at most 5 ms | 6.29 ms | tt | missed |
-| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 26.6 ms (tt), 0.34 ms (ff_hot), 184.4 ms (ss_cold) | all | met |
-| PG assertion during start-up | 0.34 to 0.50 V | 0.441 V | tt | met |
-| PG asserted below 0.34 V during start-up | 0 | 0 | all | met |
-| Top-plate swing once settled | at least 0.9 | 1.04 and more | all | met |
-| Input quiescent current | at most 2 nA | 0.563 nA | tt | met |
-| Efficiency at 2 nA | at least 50% (stretch 60%) | 82.8% | tt | met |
-| PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.456 V | all | met |
-| PG hysteresis | at least 20 mV | 62 to 114 mV | all | met |
-| PG threshold and hysteresis, 10 mismatch samples | as above | 0.410 to 0.454 V, 65.6 mV and more | all | met |
-| ring_hi alone on its top-plate loads, swing | at least 0.9 | 1.00 (tt, ff_hot), 0 (ss_cold) | all | missed at ss_cold |
-| Model VHIGH against the transistors | within 3% | | tt | not built |
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.558 V | tt | extracted | met |
+| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.926 and 1.944 (tt), 1.560 and 1.645 (ss_cold), 1.859 and 1.935 (ff_hot) | all | extracted | met |
+| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.924 to 1.926 | tt | extracted | met |
+| Start-up at 300 mV, 2 nA | at most 5 ms | 3.73 ms | tt | extracted | met |
+| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 9.28 ms (tt), 222.2 ms (ss_cold), 0.155 ms (ff_hot) | all | extracted | met |
+| PG assertion during start-up | 0.34 to 0.50 V | 0.454 V | tt | extracted | met |
+| PG asserted below 0.34 V during start-up | 0 | 0 | all | extracted | met |
+| Top-plate swing once settled | at least 0.9 | 1.061 (tt), 2.028 (ss_cold), 1.085 (ff_hot) | all | extracted | met |
+| Input quiescent current | at most 2 nA | 1.78 nA | tt | extracted | met |
+| Efficiency at 2 nA | at least 50% (stretch 60%) | 65.5% | tt | extracted | met |
+| PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.456 V | all | schematic | met |
+| PG hysteresis | at least 20 mV | 62.0 to 113.9 mV | all | schematic | met |
+| PG threshold and hysteresis, 10 mismatch samples | as above | 0.410 to 0.454 V, 65.6 to 91.0 mV | tt | schematic | met |
+| ring_hi alone on its plates, VHIGH 0.1 V above VIN | at least 0.9 | 0.954 (tt), 0.968 (ss_cold), 0.927 (ff_hot) | all | extracted | met |
+| ring_lo from rest, on the gates of sc (teadub_ring_lo) | at least 0.9 | 0.992 to 1.008 | all, 0.25 and 0.40 V | extracted | met |
+| ring_hi start, VHIGH 0.1 V above VIN (teadub_ring_hi) | at least 0.9 | 0.910 to 0.968 | all, 0.25 and 0.40 V | extracted | met |
+| sc ratio, 0.1 nA, VIN stiff (teadub_sc) | at least 1.5 | 1.609 to 1.946 | all, 0.25 and 0.40 V | extracted | met |
+| Model VHIGH against the transistors | within 3% | | tt | | not built |
 
-Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints. Note that the ss_cold start-up at 0.25 V settles at VHIGH = 0.273 V, barely above VIN, so its 90% time and top-plate swing pass on a pump that hardly doubles there; the ratio row shows that miss. The ring_lo frequency at tt is 1.84 kHz at 2 nA and the flying capacitors are 5 pF each (C_store 1 pF, C_in 2 pF), because a DLS stage on SG13G2 switches on its feedback device's zero-VGS current (see `doc/notes.md`).
+The doubler bench also prints the ring frequency, the VHIGH trough and the lowest top-plate level relative to VIN (plate_low):
+
+| Corner, VIN | Ring | VHIGH average | VHIGH trough | plate_low | Input current |
+|---|---|---|---|---|---|
+| tt, 0.25 V, 0.1 nA | 3.54 kHz | 0.482 V | 0.478 V | -13 mV | 1.84 nA |
+| tt, 0.40 V, 0.1 nA | 2.81 kHz | 0.778 V | 0.772 V | -15 mV | 2.20 nA |
+| tt, 0.30 V, 2 nA | 3.26 kHz | 0.558 V | 0.550 V | -37 mV | 5.68 nA |
+| ss_cold, 0.25 V, 0.1 nA | 49.8 Hz | 0.391 V | 0.367 V | -105 mV | 0.223 nA |
+| ss_cold, 0.40 V, 0.1 nA | 46.8 Hz | 0.658 V | 0.624 V | -125 mV | 0.282 nA |
+| ff_hot, 0.25 V, 0.1 nA | 134 kHz | 0.465 V | 0.462 V | -13 mV | 64.9 nA |
+| ff_hot, 0.40 V, 0.1 nA | 99.7 kHz | 0.773 V | 0.769 V | -16 mV | 76.2 nA |
+
+The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.456 V), so PG stays low at that corner. At ff_hot the leakage of the hot fast devices sets the input current, which no row bounds (the quiescent row is stated at typical only). With the other blocks extracted and the wider ring_lo as a schematic, six mismatch samples at ss_cold, 0.25 V gave a ratio of 1.552 to 1.582 (`signoff sim ... doubler --corner ss_cold`, outside CI). The crossings outside the three corners are recorded in `doc/notes.md`.
+
+Open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Today that is the Verilog-A model, its row and the datasheet.
+
+## Layout
+
+`layout/core.py` draws the three blocks from the kit's PCells with gdstk (`make layout`, into `build/gds/`). The kit's PCells are made one at a time in KLayout's own Python (`$PYTHON_EXE`) by `layout/pcells.py`. Every block passes the kit's KLayout DRC with zero errors and Magic/netgen LVS in its own configuration, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on each.
+
+| Block | Size | Area | Wiring (extracted) |
+|---|---|---|---|
+| teadub_ring_lo | 20.0 x 21.6 um | 431 um2 | 6.6 fF on A1 to A4, 8.7 fF on A5 |
+| teadub_ring_hi | 173.8 x 9.3 um | 1,622 um2 | 21.6 fF on T1 to T4, 34.7 fF on T5 |
+| teadub_sc | 350.4 x 77.3 um | 27,086 um2 | 1.9 to 3.5 fF on A1 to A5, 54 to 64 fF on T1 to T5 |
+
+The five stages of each ring are one cell placed five times in one orientation. The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. The blocks are not yet assembled into one core; the wires between them are estimates in `ip/teadub.spice`.
+
+![teadub_ring_lo](doc/img/teadub_ring_lo.png)
+![teadub_ring_hi](doc/img/teadub_ring_hi.png)
+![teadub_sc](doc/img/teadub_sc.png)
+
+The pictures are generated by `layout/plot.py` (`make plots`).
 
 ## Set-up and use
 
-The machine needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool; only its last line `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
+The machine needs ngspice, Magic, netgen, KLayout with its Python (`$PYTHON_EXE`, which must import `pya`), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool; only its last line `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
 On a fresh machine, run the doubler at typical and print its figures:
 
@@ -56,13 +91,13 @@ On a fresh machine, run the doubler at typical and print its figures:
 make sim
 ```
 
-Pass the tests (pytest on the measurements, then `signoff run` whole on every configuration in `signoff/`):
+Pass the tests (pytest, the layout build and its rule check, then `signoff run` whole on every configuration in `signoff/`):
 
 ```
 make test
 ```
 
-Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib). `make tables` regenerates the sizing tables in `sizing/tables/` from ngspice sweeps.
+Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make crossings` the crossing runs outside CI, and `make tables` the sizing tables in `sizing/tables/`.
 
 ## Pins
 
@@ -79,27 +114,30 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 
 | Bench | Deck | Figures |
 |---|---|---|
-| doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, iin (nA), efficiency (%), frequency (Hz) |
+| doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz) |
 | startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
-| ring_hi | `tb/ring_hi.spice` | swing, frequency |
+| ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
+| ring_lo | `tb/ring_lo.spice` | swing, frequency; every phase from 0 V |
+| sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 21 periods from near the operating point: 12 on a soft servo with an integral term, an average of its output over the last 3, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step.
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 
 ## CI cost
 
-A whole `signoff run signoff/teadub.toml` took about 9 minutes of wall time on 8 cores: 14 doubler runs, 4 start-up runs, 33 pgood runs and 3 ring_hi runs, with the two planted faults rerunning their rows at every corner. A doubler run is 25 ring periods (4 probe, 21 main) and took 13 s at tt, about 0.5 s of CPU a period. A start-up run at tt needs 16 probe and settling periods and then 40 from 0 V, and the slowest corners need 160. These timings come from scratch runs of the doubler bench at tt and from the sign-off run's own wall time.
+`.ci/run` on a clean clone took 506 s of wall time on 8 cores, of which the whole `signoff run signoff/teadub.toml` took most (its rows 320 s, the planted fault 30 s), and the three block configurations about 1 minute each. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | the four leaf blocks and the top level with its wire loads |
+| ip/ | the four leaf blocks and the top level with the estimated wires between them |
+| layout/ | the core's gdstk script, the PCell writer, the finger merge, the rule check and the pictures |
 | tb/ | benches and the photodiode fixture |
 | teadub/ | measurements and bench post scripts |
 | sizing/ | gm/ID, zero-VGS current and DLS stage tables and their generators |
 | signoff/ | the sign-off configuration, the copied locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout pictures |

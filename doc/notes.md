@@ -14,7 +14,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The PMOS feedback device's bulk on the output made the ring slower (556 Hz), because the well capacitance lands on the output.
 - The sizing table of zero-VGS current is taken at W = 1 um and hides strong width effects (NMOS current per um rises with width, PMOS current per um falls). The first sizing followed it the wrong way. A finger-width sweep is not in the tables yet.
 - The n-well's junction to the substrate, folded into the PMOS feedback device's drain area (about 19 fF), stalled ngspice's time step whenever VIN had a source resistance ('timestep too small', trouble with node VIN). It is left out of the schematic, which makes the ring slightly slower, so the figures are pessimistic.
-- Each PMOS feedback device's n-well moved from its source to VSS. The forward body bias ran ring_lo alone (20 fF a node) at 2.40 kHz against 1.63 kHz at tt and 35.6 Hz against 24.7 Hz at ss_cold, 0.25 V. Its source junction is forward biased by LD_k. At ff_hot, 0.40 V and 70 C, one 16 um feedback device with its source held at the full 0.40 V passes 1.87 nA into its well (PSP junction model, scratch operating point), and the kit's vertical PNP (pnpMPA, 2 um2 emitter) passes 0.14 nA at 0.40 V. Both flow to VSS, since the well and the substrate are both there. In use LD_k sits near VSS except while its stage switches, so the average is far smaller; the no-load input current at ff_hot is in the results table.
+- Each PMOS feedback device's n-well moved from its source to VSS. The forward body bias ran ring_lo alone (20 fF a node) at 2.40 kHz against 1.63 kHz at tt and 35.6 Hz against 24.7 Hz at ss_cold, 0.25 V. Its source junction is forward biased by LD_k. At ff_hot, 0.40 V and 70 C, one 16 um feedback device with its source held at the full 0.40 V passes 1.87 nA into its well (PSP junction model, scratch operating point), and the kit's vertical PNP (pnpMPA, 2 um2 emitter) passes 0.14 nA at 0.40 V. Both flow to VSS, since the well and the substrate are both there. In use LD_k sits near VSS except while its stage switches, so the average is far smaller. The whole doubler draws 64.9 nA (0.25 V) and 76.2 nA (0.40 V) from VIN at ff_hot with 0.1 nA out (README), mostly the leakage of hot fast devices; that draw was not split into its parts.
 - After the drivers' phase rails were shortened the extracted doubler ran its ring at 40.7 Hz at ss_cold, 0.25 V, and the ratio was 1.471. The phases carry a fixed external load (two drivers' gates and about 2 fF of wire), so a wider ring is faster. Twice the width ran at 57.6 Hz (ratio 1.615) but drew 2.01 nA at tt with no load, over the 2 nA limit. 1.5 times runs at 50.9 Hz (ratio 1.569, mismatch samples 1.552 to 1.582) and draws 1.74 nA at tt (`signoff sim` doubler runs with the other blocks extracted).
 - The ring files first carried their size comments after `$`, which KLayout's SPICE reader takes as net names. They use `;`, which ngspice and KLayout both read.
 
@@ -69,7 +69,7 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 - The whole IP stopped with 'timestep too small' within the first 100 us whenever the maximum time step was large (1 ms, 50 us, 20 us), and it ran with 2 us at tt. The smallest step ngspice allows scales with the maximum step, and the kit's cap_cmim carries a 55 mOhm series resistance, so the benches cap the step at 1/400 of the probed ring period.
 - Resuming a transient after `stop when` stalled the time step at the next ring edge, so no bench resumes a run. Each run stops once, on an XSPICE frequency divider that counts ring edges.
 - The doubler's servo had a floor of 100 nS on its soft gain. At ss_cold the period is about 20 ms and 0.03/period is 1.5 nS, so the floor held VIN 60 times stiffer than meant, VIN did not ripple during the settling, and the held draw missed: VIN sagged 4 to 5 mV in the hold and one mismatch sample was refused. Without the floor, and with 16 settling periods and a 4-period average, VIN sits within 0.6 mV in every sample at ss_cold.
-- The ring_lo bench stalled ngspice's time step at 0.40 V with a 1 kOhm source on VIN or VHIGH, and on the extracted ring at ss_cold, 0.40 V with a step limit of a 2000th of the probe. Its supplies are ideal and its step limits ten times smaller.
+- The ring_lo bench stalled ngspice's time step at 0.40 V (trouble with node VIN, VHIGH or A4) with a step limit of a 2000th of the probe and 1/400 of a period. With limits ten times smaller it runs at every corner with its supplies through 1 kOhm.
 - Magic writes every finger of a kit PCell as its own device. With the extracted netlists a start-up run at tt took 21 minutes and a doubler run about 9. `layout/fingers.py` merges parallel fingers into one device with m, which gave the same doubler figures to four digits in 23 s. Note that a merged device takes one mismatch draw scaled for its whole area.
 - A stiff servo (10 uA/V) held VIN during the settling, but the doubler drew about 2% more once VIN rippled freely in the hold, so VIN sagged 2.4 mV with a planted fault. The settling runs on a soft servo (about 30 pF of VIN settled in a period, at least 100 nS) from the draw that the stiff probe measured, and VIN then sits within 0.5 mV at tt.
 - At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
