@@ -47,6 +47,10 @@ Every figure below comes from one `.ci/run` on a clean clone of this version (`s
 | sc ratio, 0.1 nA, VIN stiff (teadub_sc) | at least 1.5 | 1.609 to 1.946 | all, 0.25 and 0.40 V | extracted | met |
 | Model VHIGH against the transistors | within 3% | | tt | | not built |
 
+![start-up at tt](doc/img/startup_tt.png)
+
+Start-up at tt, 300 mV, 2 nA, extracted blocks, from the same CI run (`tb/plot_startup.py`): VHIGH reaches 90% of its final 0.557 V in 3.73 ms, and PG asserts at 0.454 V.
+
 The doubler bench also prints the ring frequency, the VHIGH trough and the lowest top-plate level relative to VIN (plate_low):
 
 | Corner, VIN | Ring | VHIGH average | VHIGH trough | plate_low | Input current |
