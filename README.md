@@ -131,7 +131,7 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## CI cost
 
-`.ci/run` on a clean clone took 506 s of wall time on 8 cores, of which the whole `signoff run signoff/teadub.toml` took most (its rows 320 s, the planted fault 30 s), and the three block configurations about 1 minute each. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
+`.ci/run` on a clean clone took 607 s of wall time on 8 cores. The whole `signoff run signoff/teadub.toml` took most of it (its rows 327 s, its two planted faults 89 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS in 2 s. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
 
 ## Repository
 
