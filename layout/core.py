@@ -99,7 +99,7 @@ def gate_contact(cell, x, y, via_y):
     """Poly contact at (x, y) and a Via1 at (x, via_y) on one Metal1 pad."""
     box(cell, "GatPoly", x, y, 0.3, 0.3)
     box(cell, "Cont", x, y, 0.16, 0.16)
-    box(cell, "Via1", x, via_y, 0.19, 0.19)
+    cut(cell, "Via1", x, via_y)
     rect(cell, "Metal1", x - 0.15, min(y - 0.13, via_y - 0.145),
          x + 0.15, max(y + 0.13, via_y + 0.145))
 
@@ -382,6 +382,15 @@ B_Y = {1: 1.05, 4: 1.05, 2: 2.05, 3: 2.05, 5: 2.05}
 B_WIDTH = 0.4
 
 
+def gate_columns(cell, nmos, pmos, spacing, nmos_top, pmos_y, contact_y, via_y):
+    """NMOS under PMOS at x = 0 and x = spacing, each column on one gate."""
+    for x in (0.0, spacing):
+        place(cell, nmos, x, 0)
+        place(cell, pmos, x, pmos_y)
+        rect(cell, "GatPoly", x + 0.34, nmos_top, x + 0.64, pmos_y)
+        gate_contact(cell, x + 0.49, contact_y, via_y)
+
+
 def driver():
     """Bottom-plate driver: PMOS pair from VIN over NMOS pair to VSS."""
     cell = gdstk.Cell("teadub_sc_driver")
@@ -389,11 +398,7 @@ def driver():
     pmos = device("pmos", w="1.5u", l="0.3u", ng=1)
 
     # place the outer pair at x = 0 and the inner pair at x = 1.6
-    for x in (0.0, 1.6):
-        place(cell, nmos, x, 0)
-        place(cell, pmos, x, 2.0)
-        rect(cell, "GatPoly", x + 0.34, 0.3, x + 0.64, 2.0)
-        gate_contact(cell, x + 0.49, 1.0, 0.7)
+    gate_columns(cell, nmos, pmos, 1.6, 0.3, 2.0, 1.0, 0.7)
 
     # Join the PMOS implants, since the two sit closer than pSD.b allows.
     rect(cell, "pSD", -0.18, 1.7, 2.76, 3.8)
@@ -425,11 +430,7 @@ def switch():
     pmos = device("pmos", w="1.5u", l="0.3u", ng=1)
 
     # place the outer pair at x = 0 and the inner pair at x = 2.2
-    for x in (0.0, 2.2):
-        place(cell, nmos, x, 0)
-        place(cell, pmos, x, 2.7)
-        rect(cell, "GatPoly", x + 0.34, 1.0, x + 0.64, 2.7)
-        gate_contact(cell, x + 0.49, 1.75, 2.1)
+    gate_columns(cell, nmos, pmos, 2.2, 1.0, 2.7, 1.75, 2.1)
 
     # link the series pairs
     rect(cell, "Metal1", 1.45, 0, 2.43, 0.3)
@@ -438,7 +439,7 @@ def switch():
     # join the output for the T rail
     rect(cell, "Metal1", 3.65, 0, 3.95, 3.0)
     rect(cell, "Metal1", 2.95, 2.7, 3.95, 3.0)
-    box(cell, "Via1", 3.8, 1.5, 0.19, 0.19)
+    cut(cell, "Via1", 3.8, 1.5)
 
     # tie sources and well to the rails
     rect(cell, "Metal1", 0.07, VIN_Y - SWITCH_Y, 0.23, 0)
@@ -449,8 +450,8 @@ def switch():
 
     # drop the substrate tie to the VSS rail on Metal2
     place(cell, device("ptap1", w="1u", l="0.3u"), -1.5, 0.35)
-    box(cell, "Via1", -1.0, 0.5, 0.19, 0.19)
-    box(cell, "Via1", -1.0, VSS_Y - SWITCH_Y, 0.19, 0.19)
+    cut(cell, "Via1", -1.0, 0.5)
+    cut(cell, "Via1", -1.0, VSS_Y - SWITCH_Y)
     rect(cell, "Metal2", -1.15, VSS_Y - SWITCH_Y - 0.15, -0.85, 0.65)
     return cell
 
@@ -477,13 +478,13 @@ def group():
     box(cell, "Metal4", c, c, 1.0, 1.0)
     for dx in (-0.255, 0.255):
         for dy in (-0.255, 0.255):
-            box(cell, "Via4", c + dx, c + dy, 0.19, 0.19)
-            box(cell, "Via3", c + dx, c + dy, 0.19, 0.19)
+            cut(cell, "Via4", c + dx, c + dy)
+            cut(cell, "Via3", c + dx, c + dy)
     rect(cell, "Metal3", c - 0.4, low, c + 0.4, c + 0.5)
 
     # take the bottom plate down below the hole to a Metal4 strap
     for dx in (-0.205, 0.205):
-        box(cell, "Via4", c + dx, c - 1.5, 0.19, 0.19)
+        cut(cell, "Via4", c + dx, c - 1.5)
     rect(cell, "Metal4", c - 0.4, low, c + 0.4, c - 1.1)
     return cell
 
@@ -529,8 +530,8 @@ def precharge():
 
     # drop the substrate tie to the VSS rail
     place(cell, device("ptap1", w="1u", l="0.3u"), -1.4, 0)
-    box(cell, "Via1", -0.9, 0.15, 0.19, 0.19)
-    box(cell, "Via1", -0.9, VSS_Y - y, 0.19, 0.19)
+    cut(cell, "Via1", -0.9, 0.15)
+    cut(cell, "Via1", -0.9, VSS_Y - y)
     rect(cell, "Metal2", -1.05, VSS_Y - y - 0.15, -0.75, 0.3)
     return cell
 
@@ -552,9 +553,9 @@ def draw_sc():
         # jog the top-plate strap aside and drop it onto its T rail
         x = tap[k] + 1.5
         rect(top, "Metal3", tap[k] - 0.4, JOG_Y - 0.4, x + 0.4, ARRAY_Y - 0.6)
-        box(top, "Via3", x, JOG_Y, 0.19, 0.19)
+        cut(top, "Via3", x, JOG_Y)
         rect(top, "Metal4", x - 0.4, T_Y[k] - 0.3, x + 0.4, JOG_Y + 0.4)
-        box(top, "Via3", x, T_Y[k], 0.19, 0.19)
+        cut(top, "Via3", x, T_Y[k])
         t_taps[k].append(x)
 
         # raise the switch gates and output to the T rails
@@ -562,7 +563,7 @@ def draw_sc():
             x = sw_x[k] + dx
             bottom = SWITCH_Y + (1.35 if plate == k else 1.95)
             rect(top, "Metal2", x - 0.15, bottom, x + 0.15, T_Y[plate] + 0.2)
-            box(top, "Via2", x, T_Y[plate], 0.19, 0.19)
+            cut(top, "Via2", x, T_Y[plate])
             t_taps[plate].append(x)
 
     # Cluster the drivers under group 3, with driver 3's output 1.8 um right
@@ -579,7 +580,7 @@ def draw_sc():
         for dx, phase in ((0.49, before), (2.09, after)):
             x = drv_x[k] + dx
             rect(top, "Metal2", x - 0.15, A_Y[phase] - 0.2, x + 0.15, 0.85)
-            box(top, "Via2", x, A_Y[phase], 0.19, 0.19)
+            cut(top, "Via2", x, A_Y[phase])
             a_taps[phase].append(x)
 
     # merge the driver wells
