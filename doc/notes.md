@@ -15,7 +15,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The sizing table of zero-VGS current is taken at W = 1 um and hides strong width effects (NMOS current per um rises with width, PMOS current per um falls). The first sizing followed it the wrong way. A finger-width sweep is not in the tables yet.
 - The n-well's junction to the substrate, folded into the PMOS feedback device's drain area (about 19 fF), stalled ngspice's time step whenever VIN had a source resistance ('timestep too small', trouble with node VIN). It is left out of the schematic, which makes the ring slightly slower, so the figures are pessimistic.
 - Each PMOS feedback device's n-well moved from its source to VSS. The forward body bias ran ring_lo alone (20 fF a node) at 2.40 kHz against 1.63 kHz at tt and 35.6 Hz against 24.7 Hz at ss_cold, 0.25 V. Its source junction is forward biased by LD_k. At ff_hot, 0.40 V and 70 C, one 16 um feedback device with its source held at the full 0.40 V passes 1.87 nA into its well (PSP junction model, scratch operating point), and the kit's vertical PNP (pnpMPA, 2 um2 emitter) passes 0.14 nA at 0.40 V. Both flow to VSS, since the well and the substrate are both there. In use LD_k sits near VSS except while its stage switches, so the average is far smaller. The whole doubler draws 64.9 nA (0.25 V) and 76.2 nA (0.40 V) from VIN at ff_hot with 0.1 nA out (README), mostly the leakage of hot fast devices; that draw was not split into its parts.
-- After the drivers' phase rails were shortened the extracted doubler ran its ring at 40.7 Hz at ss_cold, 0.25 V, and the ratio was 1.471. The phases carry a fixed external load (two drivers' gates and about 2 fF of wire), so a wider ring is faster. Twice the width ran at 57.6 Hz (ratio 1.615) but drew 2.01 nA at tt with no load, over the 2 nA limit. 1.5 times runs at 50.9 Hz (ratio 1.569, mismatch samples 1.552 to 1.582) and draws 1.74 nA at tt (`signoff sim` doubler runs with the other blocks extracted).
+- Before ring_lo was widened, the doubler with all three blocks extracted (`signoff sim`) ran its ring at 40.7 Hz at ss_cold, 0.25 V, and the ratio was 1.471. The phases carry a fixed external load (two drivers' gates and about 2 fF of wire), so a wider ring is faster. Twice the width ran at 57.6 Hz (ratio 1.615) but drew 2.01 nA at tt with no load, over the 2 nA limit. 1.5 times runs at 50.9 Hz (ratio 1.569, mismatch samples 1.552 to 1.582) and draws 1.74 nA at tt (`signoff sim` doubler runs with the other blocks extracted).
 - The ring files first carried their size comments after `$`, which KLayout's SPICE reader takes as net names. They use `;`, which ngspice and KLayout both read.
 
 ## Switched-capacitor network (sc)
@@ -25,15 +25,15 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - With 2 pF flying capacitors and the real ring_lo at 1.8 kHz, VHIGH at 2 nA was 0.479 V at tt (doubler bench, scratch run), below the 0.54 V limit, because R_out = 1/(5 f C_fly) is about 50 MOhm. Scratch doubler runs at tt with 4, 5 and 6 pF gave 0.548, 0.560 and 0.567 V. C_fly is 5 pF, in five 1 pF units.
 - The MIM bottom plate's parasitic on B_k (about 10 fF) is not in the schematic, because B_k is inside the leaf. A bench-only 10 fF on each B_k cost 0.03 nA at 1.94 kHz (scratch run).
 
-- The refill pairs (top-plate NMOS pairs to VIN) at 0.5 um left each low top plate about 150 mV under VIN at ss_cold, 0.25 V, for half a period, because their gates are the neighbouring top plates, which reach only 0.30 to 0.40 V there. At L = 1 um and 1 um wide they pass 2.4 times the current per um. The doubler bench now prints the lowest top-plate level relative to VIN (plate_low): -48 mV on the schematic and -104 mV on the extracted core at ss_cold, 0.25 V, where the plates carry about 60 fF of wiring each.
-- C_fly is 4 pF (four units). With 5 pF the start-up at tt took about 5.2 ms; with 4 pF and the faster rings it takes about 4.1 ms.
-- Drawn with the bottom-plate driver of B_k under capacitor group k, the phase rails ran under the whole array and carried 9.8 to 15.6 fF each, which slowed ring_lo by about 15% (2.11 kHz against 2.47 kHz at tt in the doubler). The five drivers now sit in one cluster in the order 1, 3, 5, 2, 4, where neighbours share a phase, and the rails carry 1.9 to 3.5 fF. B_k runs up to about 100 um of Metal4 instead, which only the drivers see.
+- The refill pairs (top-plate NMOS pairs to VIN) at 0.5 um left each low top plate about 150 mV under VIN at ss_cold, 0.25 V, for half a period, because their gates are the neighbouring top plates, which reach only 0.30 to 0.40 V there. At L = 1 um and 1 um wide they pass 2.4 times the current per um. The doubler bench now prints the lowest top-plate level relative to VIN (plate_low): -48 mV on the schematic (`signoff sim` doubler, ss_cold) and -105 mV on the extracted core (CI run in the README) at ss_cold, 0.25 V, where the plates carry about 60 fF of wiring each.
+- C_fly is 4 pF (four units). With the faster rings, 4 pF starts up in 4.14 ms at tt on the schematic (attempt 4 of startup_2n below) and in 3.73 ms on the extracted core (CI run in the README), with VHIGH at 2 nA still above 0.54 V.
+- Drawn with the bottom-plate driver of B_k under capacitor group k, the phase rails ran under the whole array and carried 9.8 to 15.6 fF each, which slowed ring_lo by about 15% (2.11 kHz against 2.47 kHz at tt, `signoff sim` doubler runs with the blocks extracted and on the schematic). The five drivers now sit in one cluster in the order 1, 3, 5, 2, 4, where neighbours share a phase, and the rails carry 1.9 to 3.5 fF. B_k runs up to about 100 um of Metal4 instead, which only the drivers see.
 
 ## Upper ring (ring_hi)
 
-- With ring_lo's sizes ring_hi stopped at ss_cold (swing 0): every NMOS has its source between VIN and VHIGH over a bulk at VSS, and its plates carry 4 pF each. Its PMOS feedback wells moved to VIN, and a search over the ring_hi bench with VHIGH 0.1 V above VIN at the three corners and both VIN ends gave NF 16 um at L = 3 um, PI 8 um at L = 0.3 um, NI 2 um at L = 1 um and PF 32 um in 64 fingers. A 1 um long NF stopped at ss_cold, 0.40 V, and a 0.13 um PI lost swing at ff_hot (0.86), since its leakage when off fights the pull-down. The smallest swing is 0.910 at ff_hot, 0.25 V.
+- With ring_lo's sizes ring_hi stopped at ss_cold (swing 0): every NMOS has its source between VIN and VHIGH over a bulk at VSS, and its plates carry 4 pF each. Its PMOS feedback wells moved to VIN, and a search over the ring_hi bench with VHIGH 0.1 V above VIN at the three corners and both VIN ends gave NF 16 um at L = 3 um, PI 8 um at L = 0.3 um, NI 2 um at L = 1 um and PF 32 um in 64 fingers. A 1 um long NF stopped at ss_cold, 0.40 V, and a 0.13 um PI lost swing at ff_hot (0.86), since its leakage when off fights the pull-down. The smallest swing is 0.910 at ff_hot, 0.25 V (extracted, CI run in the README).
 - A stronger ring_hi costs efficiency at tt, because it draws from VHIGH while the plates drive it: VHIGH at 2 nA fell from 0.563 V to 0.541 V with NF 16 um at L = 1 um, and to 0.551 V with the final sizes (scratch doubler runs, schematic).
-- Written as 64 separate fingers, as Magic extracts it, ring_hi stayed still at ss_cold, 0.40 V, with three top plates 50 to 110 mV under VIN, while the same device written with ng=64 ran. Every channel current into those plates pointed up, so the pull-down was ngspice's gmin (1e-12 S by default), which it places across every device junction. At ss_cold the ring's currents are picoamps, and 64 fingers put 64 such conductances on a node. Every configuration sets gmin to 1e-15 S. The extracted ring then swings 0.964 at ss_cold, 0.40 V.
+- Written as 64 separate fingers, as Magic extracts it, ring_hi stayed still at ss_cold, 0.40 V, with three top plates 50 to 110 mV under VIN, while the same device written with ng=64 ran. Every channel current into those plates pointed up, so the pull-down was ngspice's gmin (1e-12 S by default), which it places across every device junction. At ss_cold the ring's currents are picoamps, and 64 fingers put 64 such conductances on a node. Every configuration sets gmin to 1e-15 S. The extracted ring then swings 0.964 at ss_cold, 0.40 V (`signoff sim` ring_hi).
 
 ## Power-good detector (pgood)
 
@@ -68,9 +68,11 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 - pgood runs stopped with 'timestep too small' near the trip point in one mismatch sample at a maximum step of ramp/10000, ramp/40000 and ramp/80000. The step is ramp/200000, which passed that sample.
 - The whole IP stopped with 'timestep too small' within the first 100 us whenever the maximum time step was large (1 ms, 50 us, 20 us), and it ran with 2 us at tt. The smallest step ngspice allows scales with the maximum step, and the kit's cap_cmim carries a 55 mOhm series resistance, so the benches cap the step at 1/400 of the probed ring period.
 - Resuming a transient after `stop when` stalled the time step at the next ring edge, so no bench resumes a run. Each run stops once, on an XSPICE frequency divider that counts ring edges.
-- The doubler's servo had a floor of 100 nS on its soft gain. At ss_cold the period is about 20 ms and 0.03/period is 1.5 nS, so the floor held VIN 60 times stiffer than meant, VIN did not ripple during the settling, and the held draw missed: VIN sagged 4 to 5 mV in the hold and one mismatch sample was refused. Without the floor, and with 16 settling periods and a 4-period average, VIN sits within 0.6 mV in every sample at ss_cold.
+- The doubler's servo had a floor of 100 nS on its soft gain. At ss_cold the period is about 20 ms and 0.03/period is 1.5 nS, so the floor held VIN 60 times stiffer than meant, VIN did not ripple during the settling, and the held draw missed: VIN sagged 4 to 5 mV in the hold and one mismatch sample was refused. Without the floor, and with 16 settling periods and a 4-period average, VIN sits within 0.6 mV in every sample at ss_cold (`signoff sim` doubler, ss_cold, 6 mismatch samples, schematic).
 - The ring_lo bench stalled ngspice's time step at 0.40 V (trouble with node VIN, VHIGH or A4) with a step limit of a 2000th of the probe and 1/400 of a period. With limits ten times smaller it runs at every corner with its supplies through 1 kOhm.
-- Magic writes every finger of a kit PCell as its own device. With the extracted netlists a start-up run at tt took 21 minutes and a doubler run about 9. `layout/fingers.py` merges parallel fingers into one device with m, which gave the same doubler figures to four digits in 23 s. Note that a merged device takes one mismatch draw scaled for its whole area.
+- The sc bench first printed the VHIGH minimum from a `meas ... min` over its last four periods, which read exactly 0 at tt because the run ends on `stop when`. The bench prints only the ratio and frequency; the doubler bench keeps the trough.
+- Two kit PCells made at the same moment failed with FileNotFoundError, because the kit's library writes and deletes one fixed file under /tmp as it loads. layout/core.py takes a file lock around each PCell run.
+- Magic writes every finger of a kit PCell as its own device. With the extracted netlists a start-up run at tt took 21 minutes and a doubler run about 9 (`signoff sim`, tt). `layout/fingers.py` merges parallel fingers into one device with m, which gave the same doubler figures to four digits in 23 s. Note that a merged device takes one mismatch draw scaled for its whole area.
 - A stiff servo (10 uA/V) held VIN during the settling, but the doubler drew about 2% more once VIN rippled freely in the hold, so VIN sagged 2.4 mV with a planted fault. The settling runs on a soft servo (about 30 pF of VIN settled in a period, at least 100 nS) from the draw that the stiff probe measured, and VIN then sits within 0.5 mV at tt.
 - At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
 
