@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots
+.PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots model photodiode datasheet
 
 all: sim
 
@@ -22,6 +22,13 @@ sim: venv
 
 # measurement tests, the drawn blocks' own rule check, then the whole sign-off of every configuration
 test: pytest rules signoff
+
+# averaged Verilog-A model for ngspice
+model: build/model/teadub.osdi
+
+build/model/teadub.osdi: model/teadub.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn blocks from the kit's PCells
 DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc
@@ -48,10 +55,19 @@ rules: layout
 crossings: venv
 	signoff sim tb/crossings.toml ring_lo ring_hi sc pgood --schematic -j 4 --out build/crossings
 
-pytest: venv
+# start-up at tt with the photodiode's own capacitance, outside CI
+photodiode: venv extract
+	signoff sim signoff/teadub.toml startup --corner tt --at vdd=0.3 --at iload=2e-9 --at cphoto=0,1e-11,3e-11 --samples 0 --out build/photodiode
+
+# datasheet and its plots from the last make test and make photodiode
+datasheet: venv model
+	$(PY) tb/plot_startup.py build/signoff/teadub/spec/startup/tt_iload_2e-09 doc/img/startup_tt.png
+	$(PY) doc/datasheet.py
+
+pytest: venv model
 	$(PY) -m pytest -v -s tests
 
-signoff: venv extract
+signoff: venv extract model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

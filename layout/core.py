@@ -13,6 +13,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -49,13 +50,16 @@ def device(name, **params):
         args = [python, str(ROOT / "layout" / "pcells.py"), str(path), name]
         args += [f"{k}={v}" for k, v in params.items()]
 
-        # Generate one PCell at a time: the kit's library writes and deletes a
-        # fixed file under /tmp when it loads, so overlapping runs fail.
+        # Generate one PCell at a time, each in a temp folder of its own: the
+        # kit's library writes and deletes a fixed file in the temp folder when
+        # it loads, so overlapping runs failed, also from two copies of the
+        # project.
         PCELLS.mkdir(parents=True, exist_ok=True)
         with open(PCELLS / ".lock", "w") as lock:
             fcntl.flock(lock, fcntl.LOCK_EX)
             if not path.exists():
-                subprocess.run(args, check=True)
+                with tempfile.TemporaryDirectory() as scratch:
+                    subprocess.run(args, check=True, env=dict(os.environ, TMPDIR=scratch))
     cell = gdstk.read_gds(str(path)).top_level()
     if len(cell) != 1:
         raise SystemExit(f"core: {path} holds {len(cell)} top cells")

@@ -8,7 +8,7 @@
 .include tb/photodiode.spice
 
 .param vdd=0.30 iload=2n
-.param start=1 held=0 extent=40
+.param start=1 held=0 extent=40 cphoto=0
 
 * photodiode into the VIN pin: on the servo for the first run, then at the
 * held photocurrent behind a 1 us edge
@@ -21,6 +21,11 @@ vedge edge 0 pwl(0 0 1u 1)
 bsource source 0 v = {held} > 0 ? {held} * v(edge) : v(iph)
 xpd pin source photodiode
 vsense pin vin 0
+
+* The photodiode's own junction capacitance is left out of the
+* specification's model (0 F). It is placed at the pin, where the 1 kOhm
+* series resistance makes no difference to the start-up.
+cphoto pin 0 {cphoto}
 
 * doubler, PG load and output load
 xdut vin vhigh pg 0 teadub

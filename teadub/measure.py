@@ -144,3 +144,13 @@ def worst(values, bound):
     if not results or any(math.isnan(value) for value in results):
         raise MeasureError(f"no usable results among {values}")
     return min(results) if bound == "min" else max(results)
+
+
+def worst_in_window(values, low, high):
+    """The result with the least margin to either end of a window from low to high."""
+    results = [float(value) for value in values]
+    if not results or any(math.isnan(value) for value in results):
+        raise MeasureError(f"no usable results among {values}")
+    if not high > low:
+        raise ValueError(f"the window {low} to {high} is empty")
+    return min(results, key=lambda value: min(value - low, high - value))

@@ -18,7 +18,8 @@ def _emit(name, value):
     print(f"{name} = {value + 0.0:.6g}")
 
 
-def doubler(folder):
+def doubler_figures(folder):
+    """Figures of one doubler run, from its raw file."""
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
     names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)"]
     time, vec = read(folder / "doubler.raw", names + plates)
@@ -46,17 +47,26 @@ def doubler(folder):
     else:
         efficiency = 0.0
 
-    _emit("vhigh", vhigh)
-    _emit("vhigh_trough", float(np.min(vec["v(vhigh)"][window])))
-    _emit("ratio", vhigh / vin)
-    # lowest top-plate level relative to VIN: below zero, a plate fell under VIN
-    _emit("plate_low", measure.lowest_relative(
-        time, [vec[p] for p in plates], vec["v(vin)"], start, stop))
-    _emit("iin", iin * 1e9)
-    _emit("efficiency", efficiency)
-    _emit("frequency", periods / (stop - start))
-    _emit("vin", vin)
-    _emit("periods", periods)
+    return {
+        "vhigh": vhigh,
+        "vhigh_trough": float(np.min(vec["v(vhigh)"][window])),
+        "ratio": vhigh / vin,
+        # lowest top-plate level relative to VIN: below zero, a plate fell under VIN
+        "plate_low": measure.lowest_relative(
+            time, [vec[p] for p in plates], vec["v(vin)"], start, stop),
+        "iin": iin * 1e9,
+        "iout": iout * 1e9,
+        "efficiency": efficiency,
+        "frequency": periods / (stop - start),
+        "vin": vin,
+        "periods": periods,
+    }
+
+
+def doubler(folder):
+    for name, value in doubler_figures(folder).items():
+        if name != "iout":
+            _emit(name, value)
 
 
 def startup(folder):

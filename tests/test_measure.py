@@ -116,6 +116,28 @@ def test_worst_of_nothing_fails():
         measure.worst([1.0, float("nan")], "max")
 
 
+@pytest.mark.parametrize("values", [[0.40, 0.48, 0.45], [0.45, 0.48, 0.40]])
+def test_worst_in_window_upper_end(values):
+    print(f"checks: of {values} in 0.34 to 0.50, 0.48 is nearest an end")
+    assert measure.worst_in_window(values, 0.34, 0.50) == 0.48
+
+
+@pytest.mark.parametrize("values", [[0.36, 0.47, 0.42], [0.42, 0.47, 0.36]])
+def test_worst_in_window_lower_end(values):
+    print(f"checks: of {values} in 0.34 to 0.50, 0.36 is nearest an end")
+    assert measure.worst_in_window(values, 0.34, 0.50) == 0.36
+
+
+def test_worst_in_window_refusals():
+    print("checks: no results, a NaN or an empty window is refused")
+    with pytest.raises(MeasureError):
+        measure.worst_in_window([], 0.34, 0.50)
+    with pytest.raises(MeasureError):
+        measure.worst_in_window([0.4, float("nan")], 0.34, 0.50)
+    with pytest.raises(ValueError):
+        measure.worst_in_window([0.4], 0.50, 0.34)
+
+
 def test_false_asserts_counted():
     print("checks: an output asserted at 0.2 V and again at 0.42 V counts once below 0.34 V")
     time = np.linspace(0, 1, 10001)

@@ -1,0 +1,55 @@
+* Lower ring on sc, near its operating point
+
+.include ip/teadub_ring_lo.spice
+.include ip/teadub_ring_hi.spice
+.include ip/teadub_sc.spice
+.include tb/photodiode.spice
+
+.param vdd=0.30
+
+* supplies through 1 kOhm, VHIGH near its no-load level
+VINS vin_source 0 {vdd}
+RINS vin_source VIN 1k
+VHIS vhigh_source 0 {2 * vdd - 0.03}
+RHIS vhigh_source VHIGH 1k
+
+XRING VIN 0 A1 A2 A3 A4 A5 teadub_ring_lo
+XHI VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
+XSC VIN VHIGH 0 A1 A2 A3 A4 A5 T1 T2 T3 T4 T5 teadub_sc
+
+* count ring periods on phase A1
+bphase phase 0 v = v(a1) / {vdd}
+xprobe phase probed period_count periods=4
+xend phase done period_count periods=6
+
+* start with the ring broken open
+.ic v(a1)=0 v(a2)={vdd} v(a3)=0 v(a4)={vdd} v(a5)={vdd}
+
+.control
+set num_threads=1
+
+* probe four periods for the step limit
+stop when v(probed) > 0.5
+tran 10n 100 0 2u
+meas tran probe_start when v(phase)=0.6 rise=3
+let probe_end = time[length(time) - 1]
+let period = (probe_end - probe_start) / 2
+let step_limit = period / 400
+set step_limit = $&step_limit
+delete all
+
+* six periods with the time step at 1/400 of one; measure the last two
+stop when v(done) > 0.5
+tran 10n 100 0 $step_limit
+meas tran start when v(phase)=0.6 rise=5
+meas tran stop when v(phase)=0.6 rise=7
+meas tran low min v(a1) from=start to=stop
+meas tran high max v(a1) from=start to=stop
+meas tran supply avg v(vin) from=start to=stop
+let swing = (high - low) / supply
+let frequency = 2 / (stop - start)
+echo "swing = $&swing"
+echo "frequency = $&frequency"
+.endc
+
+.end

@@ -1,6 +1,6 @@
 # Teadub
 
-Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices, and the two rings and the switched-capacitor network are drawn.
+Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices, and the two rings and the switched-capacitor network are drawn. An averaged Verilog-A model (`model/teadub.va`) stands in for the doubler where you don't want to run transistors, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row at every corner, the model's curves against load, start-up and the power-good thresholds.
 
 ## Block diagram
 
@@ -24,7 +24,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this version (`signoff run` whole on the four configurations), unless the row says otherwise. "Extracted" means that ring_lo, ring_hi and sc ran as their extracted layouts (Magic's netlists with the fingers merged), with the schematic power-good detector, the kit inverter on PG and the estimated wires between the blocks in `ip/teadub.spice`. signoff labels such mixed runs "on the schematic", because part of the circuit is still a schematic. "Schematic" means all transistors from `ip/`. No figure comes from a model yet.
+Every figure below comes from one `.ci/run` on a clean clone of this version (`signoff run` whole on the four configurations), unless the row says otherwise. "Extracted" means that ring_lo, ring_hi and sc ran as their extracted layouts (Magic's netlists with the fingers merged), with the schematic power-good detector, the kit inverter on PG and the estimated wires between the blocks in `ip/teadub.spice`. signoff labels such mixed runs "on the schematic", because part of the circuit is still a schematic. "Schematic" means all transistors from `ip/`. "Model" means the averaged Verilog-A model with the card that the same run extracted from the extracted blocks.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,9 @@ Every figure below comes from one `.ci/run` on a clean clone of this version (`s
 | ring_lo from rest, on the gates of sc (teadub_ring_lo) | at least 0.9 | 0.992 to 1.008 | all, 0.25 and 0.40 V | extracted | met |
 | ring_hi start, VHIGH 0.1 V above VIN (teadub_ring_hi) | at least 0.9 | 0.910 to 0.968 | all, 0.25 and 0.40 V | extracted | met |
 | sc ratio, 0.1 nA, VIN stiff (teadub_sc) | at least 1.5 | 1.609 to 1.946 | all, 0.25 and 0.40 V | extracted | met |
-| Model VHIGH against the transistors | within 3% | | tt | | not built |
+| Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.45% (0.5552 V against 0.5576 V) | tt | model against extracted | met |
+| Model VHIGH at 300 mV, 2 nA (own row) | at least 0.54 V | 0.555 V | tt | model | met |
+| Model VHIGH against the transistors at 0.1 nA, 0.25, 0.30 and 0.40 V (own row, stretch) | within 3% | at most 0.11% (tt), 3.10% (ss_cold, 0.30 V), 0.0004% (ff_hot) | all | model against extracted | missed at ss_cold, 0.30 V (stretch) |
 
 ![start-up at tt](doc/img/startup_tt.png)
 
@@ -65,7 +67,7 @@ The doubler bench also prints the ring frequency, the VHIGH trough and the lowes
 
 The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.456 V), so PG stays low at that corner. At ff_hot the leakage of the hot fast devices sets the input current, which no row bounds (the quiescent row is stated at typical only). With the other blocks extracted and the wider ring_lo as a schematic, six mismatch samples at ss_cold, 0.25 V gave a ratio of 1.552 to 1.582 (`signoff sim ... doubler --corner ss_cold`, outside CI). The crossings outside the three corners are recorded in `doc/notes.md`.
 
-Open rows, with their reasons, are listed in `signoff/pending`, which CI prints. Today that is the Verilog-A model, its row and the datasheet.
+Open rows, with their reasons, would be listed in `signoff/pending`, which CI prints. No row is open today. The stretch row on the model at the light load gates nothing; at ss_cold the output bends above the model's straight line between its two output-resistance loads (`doc/notes.md`).
 
 ## Layout
 
@@ -87,7 +89,7 @@ The pictures are generated by `layout/plot.py` (`make plots`).
 
 ## Set-up and use
 
-The machine needs ngspice, Magic, netgen, KLayout with its Python (`$PYTHON_EXE`, which must import `pya`), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool; only its last line `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
+The machine needs ngspice, OpenVAF, Magic, netgen, KLayout with its Python (`$PYTHON_EXE`, which must import `pya`), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool; only its last line `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the pending list.
 
 On a fresh machine, run the doubler at typical and print its figures:
 
@@ -101,7 +103,7 @@ Pass the tests (pytest, the layout build and its rule check, then `signoff run` 
 make test
 ```
 
-Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make crossings` the crossing runs outside CI, and `make tables` the sizing tables in `sizing/tables/`.
+Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make model` the model's OSDI library with OpenVAF, `make crossings` the crossing runs outside CI, `make photodiode` the start-up runs with a photodiode capacitance, `make datasheet` the datasheet and its plots from the last `make test` and `make photodiode`, and `make tables` the sizing tables in `sizing/tables/`.
 
 ## Pins
 
@@ -124,8 +126,11 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
 | ring_lo | `tb/ring_lo.spice` | swing, frequency; every phase from 0 V |
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
+| model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, i_q, f_ring and its grid), the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
 Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
+
+The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two loads that carry 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA), and ring_lo on sc through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V, three ngspice runs at a time, on the netlists that signoff hands it. It then runs the model at the row's load and compares.
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 
@@ -140,8 +145,9 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 | ip/ | the four leaf blocks and the top level with the estimated wires between them |
 | layout/ | the core's gdstk script, the PCell writer, the finger merge, the rule check and the pictures |
 | tb/ | benches and the photodiode fixture |
-| teadub/ | measurements and bench post scripts |
+| model/ | the Verilog-A model and its extraction bench |
+| teadub/ | measurements, bench post scripts and the model extraction |
 | sizing/ | gm/ID, zero-VGS current and DLS stage tables and their generators |
 | signoff/ | the sign-off configuration, the copied locked limits and the pending list |
 | tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes and the layout pictures |
+| doc/ | the datasheet with its template and generator, design review table, design notes and the plots |

@@ -47,6 +47,15 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The 3-sigma mismatch of the rising threshold is about 35 mV against a 15 mV budget, and the hysteresis is 60 to 114 mV against 40 mV. Both rows pass with margin. The detector draws 46.5 pA at VHIGH = 0.60 V and goes past 50 pA above about 0.65 V.
 
 
+## Averaged model
+
+- The model's card comes from four runs of the whole IP (no load, the compared load and two loads for R_out) and four runs of ring_lo on sc. The first cut took ring_lo's frequency from the ring_lo bench, which starts from rest and caps the step at a 2000th of a period, so each of those runs cost as much as a doubler run (about 30 s at tt and 2 minutes at ss_cold under load, `signoff sim` model). `tb/ring_freq.spice` starts the ring broken open and runs six periods at a 400th of a period.
+- R_out taken between loads of 0.5 and 2 times the compared load collapses at ss_cold, 0.25 V: 0.2 nA pulls VHIGH to 0.155 V, below VIN (`signoff sim` doubler at ss_cold with `--at iload`). The loads carry a fixed charge per ring period instead (0.3 pC and 1.2 pC, capped at 1 nA and 4 nA), which droops VHIGH by about 15 mV and 60 mV at every corner.
+- At ss_cold the model is a line extrapolated from 16 pA and 62 pA to the compared 0.1 nA, and VHIGH bends above the line there: at 0.30 V the model reads 0.462 V against 0.477 V, an error of 3.1% (`signoff sim` model at ss_cold, extracted blocks). The light-load row over corners and VIN (model_light) is printed for the datasheet and gates nothing. The specification's model_vhigh at tt, 300 mV, 2 nA reads 0.45%.
+- The model's input current is twice the output current plus I_q(VIN). At ss_cold, 0.40 V, part of I_q is VHIGH's own parasitic load, which falls as the load pulls VHIGH down, so the model's efficiency at 0.1 nA is 41.5% against 58.5% for the transistors (same run). At tt and ff_hot the two agree within 1.5 points.
+- The planted fault small_flying_caps was first expected to leave model_vhigh met, since the card comes from the same faulty circuit. Its run (the fault check of `signoff run`) read 11.96%: with a quarter of C_fly the pump's output bends under load (0.502 V at 0.98 nA, 0.450 V at 2 nA, 0.279 V at 3.9 nA), so the line through the outer runs misses the middle one. The fault is entered against model_vhigh as well as vhigh_2n.
+- R_out scales with 1/f_ring alone, but the switches also lose drive at lower VIN: at tt, R_out is 14.5 MOhm at 0.30 V and 24.2 MOhm at 0.25 V, where the ring runs only 8% faster (`signoff sim` model at tt). The datasheet's curves use each corner's card at its own VIN and show the transistor points at the other VIN beside them.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench on the schematics at the corners that the specification's ranges allow beyond the three sign-off corners (tb/crossings.toml): ss at 70 C and ff at 0 C, each at 0.25 and 0.40 V, and tt, ss and ff with the passives at the opposite extreme from the transistors. Its last run (ring_lo 1.5 times wider, gmin 1e-15 S) met every row at every crossing, and nothing needed mending.
@@ -72,6 +81,7 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 - The ring_lo bench stalled ngspice's time step at 0.40 V (trouble with node VIN, VHIGH or A4) with a step limit of a 2000th of the probe and 1/400 of a period. With limits ten times smaller it runs at every corner with its supplies through 1 kOhm.
 - The sc bench first printed the VHIGH minimum from a `meas ... min` over its last four periods, which read exactly 0 at tt because the run ends on `stop when`. The bench prints only the ratio and frequency; the doubler bench keeps the trough.
 - Two kit PCells made at the same moment failed with FileNotFoundError, because the kit's library writes and deletes one fixed file under /tmp as it loads. layout/core.py takes a file lock around each PCell run.
+- The lock lives in the project's build folder, so two planted faults that rebuild the layout in their own copies of the project still collided on that file, and one fault's build failed (`signoff run`, faults). Each PCell run now gets a temp folder of its own through TMPDIR.
 - Magic writes every finger of a kit PCell as its own device. With the extracted netlists a start-up run at tt took 21 minutes and a doubler run about 9 (`signoff sim`, tt). `layout/fingers.py` merges parallel fingers into one device with m, which gave the same doubler figures to four digits in 23 s. Note that a merged device takes one mismatch draw scaled for its whole area.
 - A stiff servo (10 uA/V) held VIN during the settling, but the doubler drew about 2% more once VIN rippled freely in the hold, so VIN sagged 2.4 mV with a planted fault. The settling runs on a soft servo (about 30 pF of VIN settled in a period, at least 100 nS) from the draw that the stiff probe measured, and VIN then sits within 0.5 mV at tt.
 - At ff_hot, 0.25 V the doubler's draw still rose over the settling (7 to 22 nA while VHIGH fell from its initial value), and the proportional servo left VIN 4.5 mV below its target, so the run was refused. A settling of 20 periods instead of 12 left it 4.2 mV low. An integral term with a time constant of three probed periods takes out the servo's offset: VIN then sits at 0.2501 V there and within 0.5 mV at tt (scratch doubler runs).
