@@ -238,7 +238,7 @@ def load_sweep(card, vin, loads):
     """Model VHIGH and input current against the load at one VIN."""
     body = "\n".join([
         f"vsupply vin 0 {vin}", "nmodel vin vhigh 0 card", "iload vhigh 0 0",
-        ".control", f"dc iload {loads[0]:.6g} {loads[1]:.6g} {loads[2]:.6g}",
+        ".control", "set num_threads=1", f"dc iload {loads[0]:.6g} {loads[1]:.6g} {loads[2]:.6g}",
         "let iin = -i(vsupply)", "wrdata sweep.txt v(vhigh) iin", ".endc"])
     table = run_model(card, body)
     return table[:, 0], table[:, 1], table[:, 3]
@@ -247,7 +247,7 @@ def load_sweep(card, vin, loads):
 def vin_sweep(card, load):
     body = "\n".join([
         "vsupply vin 0 0.3", "nmodel vin vhigh 0 card", f"iload vhigh 0 {load:.6g}",
-        ".control", "dc vsupply 0.15 0.45 0.0005", "wrdata sweep.txt v(vhigh)", ".endc"])
+        ".control", "set num_threads=1", "dc vsupply 0.15 0.45 0.0005", "wrdata sweep.txt v(vhigh)", ".endc"])
     table = run_model(card, body)
     return table[:, 0], table[:, 1]
 

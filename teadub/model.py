@@ -137,6 +137,7 @@ OPERATING_POINT = """vsupply vin 0 {vin}
 nmodel vin vhigh 0 card
 iload vhigh 0 {iload}
 .control
+set num_threads=1
 op
 let vhigh = v(vhigh)
 let iin = -i(vsupply)

@@ -24,7 +24,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of this version (`signoff run` whole on the four configurations), unless the row says otherwise. "Extracted" means that ring_lo, ring_hi and sc ran as their extracted layouts (Magic's netlists with the fingers merged), with the schematic power-good detector, the kit inverter on PG and the estimated wires between the blocks in `ip/teadub.spice`. signoff labels such mixed runs "on the schematic", because part of the circuit is still a schematic. "Schematic" means all transistors from `ip/`. "Model" means the averaged Verilog-A model with the card that the same run extracted from the extracted blocks.
+Every figure below comes from one `.ci/run` on a clean clone of this version (`signoff run` whole on the four configurations), unless the row says otherwise. The datasheet was generated from a `make test` run in the checkout of the same sources, whose `spec/values.csv` files equal those of that CI run line for line. "Extracted" means that ring_lo, ring_hi and sc ran as their extracted layouts (Magic's netlists with the fingers merged), with the schematic power-good detector, the kit inverter on PG and the estimated wires between the blocks in `ip/teadub.spice`. signoff labels such mixed runs "on the schematic", because part of the circuit is still a schematic. "Schematic" means all transistors from `ip/`. "Model" means the averaged Verilog-A model with the card that the same run extracted from the extracted blocks.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -134,9 +134,19 @@ The model bench runs the whole IP through `tb/doubler.spice` with no load, at th
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. All three were caught in the CI run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.450 V) and model_vhigh (11.96%), two entries |
+| wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
+| cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
+
 ## CI cost
 
-`.ci/run` on a clean clone took 607 s of wall time on 8 cores. The whole `signoff run signoff/teadub.toml` took most of it (its rows 327 s, its two planted faults 89 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS in 2 s. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
+`.ci/run` on a clean clone took 18 min 55 s of wall time on 8 cores. The whole `signoff run signoff/teadub.toml` took most of it (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
 
 ## Repository
 
