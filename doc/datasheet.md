@@ -162,7 +162,7 @@ The model is continuous in time and has no start-up, ripple or power-good behavi
 
 ## Ripple and noise
 
-VHIGH ripples at the ring frequency. The table gives the average and the trough over whole ring periods of the doubler bench. ngspice's transient has no device noise, and no noise figure is given here.
+VHIGH ripples at the ring frequency. The table gives the average and the trough over whole ring periods of the doubler bench, extracted blocks. ngspice's transient has no device noise, and no noise figure is given here.
 
 | Point | VHIGH average | Trough | Ripple below the average | Ring |
 |---|---|---|---|---|
@@ -179,7 +179,9 @@ VHIGH ripples at the ring frequency. The table gives the average and the trough 
 
 ![Start-up at tt](img/startup_tt.png)
 
-From every node at 0 V behind a 1 us photocurrent edge, VHIGH reaches 90% of its final value in:
+The picture shows the start-up at tt, 300 mV and 2 nA (`tb/plot_startup.py`), with PG asserting on the way up.
+
+From every node at 0 V behind a 1 us photocurrent edge, VHIGH reaches 90% of its final value in these times (extracted blocks):
 
 | Point | t90 |
 |---|---|
