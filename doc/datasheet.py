@@ -14,7 +14,6 @@ import datetime
 import json
 import math
 import re
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -41,9 +40,6 @@ IMAGES = ROOT / "doc" / "img"
 CONFIGS = ["teadub", "teadub_ring_lo", "teadub_ring_hi", "teadub_sc"]
 DRAWN = ["teadub_ring_lo", "teadub_ring_hi", "teadub_sc"]
 CURVE_VIN = (0.25, 0.30, 0.40)
-CARD_NAMES = ("vin_ref", "v_nl", "r_out", "i_q", "vin_first", "vin_step",
-              "f_ring1", "f_ring2", "f_ring3", "f_ring4")
-GRID = (0.25, 0.30, 0.35, 0.40)
 
 # Every bench of the models configuration runs ring_lo, ring_hi and sc from
 # their extracted netlists, except pgood, which is never drawn.
@@ -200,7 +196,7 @@ def model_points():
             fail(f"{run.relative_to(ROOT)} lacks its header or log")
         where = header.read_text().splitlines()[0].lstrip("* ").strip()
         found = model.figures(log.read_text())
-        needed = ["vin_ref", "v_nl", "r_out", "i_q", "vhigh_error"] + [f"f_ring_{v * 1000:.0f}" for v in GRID]
+        needed = ["vin_ref", "v_nl", "r_out", "i_q", "vhigh_error"] + [model.grid_name(v) for v in model.GRID]
         missing = [name for name in needed if name not in found]
         if missing:
             fail(f"{log.relative_to(ROOT)} lacks {', '.join(missing)}")
@@ -212,25 +208,27 @@ def model_points():
     return points
 
 
-def card_of(point):
-    found = point["figures"]
-    return model.card(found["vin_ref"], found["v_nl"], found["r_out"] * 1e6, found["i_q"] * 1e-9, GRID,
-                      [found[f"f_ring_{v * 1000:.0f}"] for v in GRID])
+def own_card(points, corners, corner):
+    """The card of a corner's model run at that corner's own VIN."""
+    vdd = own_vdd(corners)[corner]
+    own = [p for p in points if p["corner"] == corner and p["vdd"] is not None
+           and abs(p["vdd"] - vdd) < 1e-6]
+    if not own:
+        fail(f"no model run at {corner} and its own VIN {vdd} V")
+    found = own[0]["figures"]
+    return model.card(found["vin_ref"], found["v_nl"], found["r_out"] * 1e6, found["i_q"] * 1e-9,
+                      model.GRID, [found[model.grid_name(v)] for v in model.GRID])
 
 
 def run_model(card, body):
     """Run the compiled model with a card and a control body; return its log."""
     if not OSDI.is_file():
         fail("build/model/teadub.osdi is missing: run make model")
-    text = model.model_deck(OSDI, card, body)
     with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=120)
-        output = result.stdout + result.stderr
+        model.simulate(Path(folder), model.model_deck(OSDI, card, body))
         data = Path(folder) / "sweep.txt"
-        if result.returncode != 0 or not data.is_file():
-            fail(f"the model run failed:\n{output[-2000:]}")
+        if not data.is_file():
+            fail("the model run wrote no sweep.txt")
         return np.loadtxt(data)
 
 
@@ -268,7 +266,7 @@ def cards_table(points):
             continue
         seen.add(key)
         found = point["figures"]
-        grid = ", ".join(fmt(found[f"f_ring_{v * 1000:.0f}"], 3) for v in GRID)
+        grid = ", ".join(fmt(found[model.grid_name(v)], 3) for v in model.GRID)
         lines.append(f"| {point['corner']} | {point['vdd']:.2f} V | {found['v_nl']:.4f} V | "
                      f"{fmt(found['r_out'], 4)} MOhm | {fmt(found['i_q'], 3)} nA | "
                      f"{fmt(found['frequency'], 4)} Hz | {grid} Hz |")
@@ -276,13 +274,7 @@ def cards_table(points):
 
 
 def card_example(points, corners):
-    vdd = own_vdd(corners)
-    own = [p for p in points if p["corner"] == "tt" and p["vdd"] is not None
-           and abs(p["vdd"] - vdd["tt"]) < 1e-6]
-    if not own:
-        fail("no model run at tt and its own VIN")
-    card = card_of(own[0])
-    values = [f"{name}={card[name]:.5g}" for name in CARD_NAMES]
+    values = [f"{name}={value:.5g}" for name, value in own_card(points, corners, "tt").items()]
     return "\n".join(["```", ".model teadub_tt teadub " + " ".join(values[:4]),
                       "+ " + " ".join(values[4:]), "nteadub vin vhigh 0 teadub_tt", "```"])
 
@@ -296,11 +288,7 @@ def curves(points, corners):
     errors = ["| Corner | Card | VIN | Load | Transistors | Model | Error | Efficiency, transistors and model |",
               "|---|---|---|---|---|---|---|---|"]
     for column, corner in enumerate(names):
-        own = [p for p in points if p["corner"] == corner and p["vdd"] is not None
-               and abs(p["vdd"] - vdd[corner]) < 1e-6]
-        if not own:
-            fail(f"no model run at {corner} and its own VIN {vdd[corner]} V")
-        card = card_of(own[0])
+        card = own_card(points, corners, corner)
         top, bottom = axes[0][column], axes[1][column]
         for vin in CURVE_VIN:
             load, vhigh, iin = load_sweep(card, vin, (1e-12, 1e-8, 1e-12))
@@ -359,10 +347,10 @@ def pgood_table(corners):
     lines = ["| Corner | Rising threshold | Falling threshold | Hysteresis |", "|---|---|---|---|"]
     thresholds = {}
     for corner in [c["name"] for c in corners]:
-        rise = [float(i["value"]) for i in found if i["row"] == "pg_rise" and i["where"].split()[0] == corner
-                and "sample" not in i["where"]]
+        rise = [float(i["value"]) for i in found if i["row"] == "pg_rise"
+                and corner_of(i["where"]) == corner and "sample" not in i["where"]]
         hysteresis = [float(i["value"]) for i in found if i["row"] == "pg_hysteresis"
-                      and i["where"].split()[0] == corner and "sample" not in i["where"]]
+                      and corner_of(i["where"]) == corner and "sample" not in i["where"]]
         if len(rise) != 1 or len(hysteresis) != 1:
             fail(f"pg_rise or pg_hysteresis is not there once at {corner}")
         fall = rise[0] - hysteresis[0] / 1000
@@ -378,12 +366,9 @@ def pgood_table(corners):
 
 def pg_range(points, corners, thresholds):
     """VIN above which PG asserts and below which it releases, from each corner's card."""
-    vdd = own_vdd(corners)
     lines = ["| Corner | Load | PG asserts above VIN | PG releases below VIN |", "|---|---|---|---|"]
     for corner in [c["name"] for c in corners]:
-        own = [p for p in points if p["corner"] == corner and p["vdd"] is not None
-               and abs(p["vdd"] - vdd[corner]) < 1e-6]
-        card = card_of(own[0])
+        card = own_card(points, corners, corner)
         rise, fall = thresholds[corner]
         for load in (1e-10, 2e-9):
             vin, vhigh = vin_sweep(card, load)

@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -19,9 +18,7 @@ from teadub.rawfile import MeasureError  # noqa: E402
 OSDI = ROOT / "build" / "model" / "teadub.osdi"
 LEAVES = [f"ip/{cell}.spice" for cell in
           ("teadub_ring_lo", "teadub_ring_hi", "teadub_sc", "teadub_pgood")]
-GRID = (0.25, 0.30, 0.35, 0.40)
 RUNS_AT_ONCE = 3
-FAILED = ("error", "timestep too small", "singular matrix", "no such")
 
 lock = threading.Lock()
 
@@ -32,20 +29,8 @@ def report(message):
 
 
 def simulate(folder, text):
-    """Run one deck in its own folder and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
     report(f"model: running {folder.name}")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    lines = [line.strip().lower() for line in output.splitlines()]
-    bad = [line for line in lines if line.startswith(FAILED)]
-    if result.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode}): "
-                           f"{bad[0] if bad else 'see run.log'}")
-    return output
+    return model.simulate(folder, text)
 
 
 def main():
@@ -87,7 +72,7 @@ def main():
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         open_circuit = pool.submit(doubler, "no_load", 0)
         compared = pool.submit(doubler, "compared", iload)
-        rings = [pool.submit(ring, vin) for vin in GRID]
+        rings = [pool.submit(ring, vin) for vin in model.GRID]
 
         # loads for the output resistance, scaled by the ring frequency
         unloaded = open_circuit.result()
@@ -103,7 +88,7 @@ def main():
     r_out = model.output_resistance(light["iout"] * 1e-9, light["vhigh"],
                                     heavy["iout"] * 1e-9, heavy["vhigh"])
     card = model.card(unloaded["vin"], unloaded["vhigh"], r_out, unloaded["iin"] * 1e-9,
-                      GRID, frequencies)
+                      model.GRID, frequencies)
 
     # the model at the compared load
     text = model.model_deck(OSDI, card, model.OPERATING_POINT.format(
@@ -120,9 +105,9 @@ def main():
         "r_out": r_out * 1e-6,
         "frequency": unloaded["frequency"],
     }
-    figures["f_ring"] = math.exp(np.interp(vdd, GRID, np.log(frequencies)))
-    for vin, frequency in zip(GRID, frequencies):
-        figures[f"f_ring_{vin * 1000:.0f}"] = frequency
+    figures["f_ring"] = math.exp(np.interp(vdd, model.GRID, np.log(frequencies)))
+    for vin, frequency in zip(model.GRID, frequencies):
+        figures[model.grid_name(vin)] = frequency
     for name, run in (("light", light), ("compared", compared), ("heavy", heavy)):
         figures[f"load_{name}"] = run["iout"]
         figures[f"vhigh_{name}"] = run["vhigh"]

@@ -1,8 +1,12 @@
 """Averaged-model extraction"""
 
 import re
+import subprocess
 
 from .rawfile import MeasureError
+
+# VINs at which ring_lo's frequency on sc is taken, an even grid
+GRID = (0.25, 0.30, 0.35, 0.40)
 
 # The output-resistance loads carry a fixed charge per ring period, so they
 # droop VHIGH by about the same share at every corner (about 15 mV and 60 mV
@@ -15,6 +19,28 @@ HEAVY_FACTOR = 4
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+FAILED = ("error", "timestep too small", "singular matrix", "no such")
+
+
+def grid_name(vin):
+    """Figure name of the ring frequency at one grid VIN, as f_ring_300."""
+    return f"f_ring_{vin * 1000:.0f}"
+
+
+def simulate(folder, text):
+    """Run one deck with ngspice in its own folder and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text(errors="replace")
+    lines = [line.strip().lower() for line in output.splitlines()]
+    bad = [line for line in lines if line.startswith(FAILED)]
+    if result.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                           f"{bad[0] if bad else 'see run.log'}")
+    return output
 
 
 def figures(text):
