@@ -56,6 +56,7 @@ crossings: venv
 	signoff sim tb/crossings.toml ring_lo ring_hi sc pgood --schematic -j 4 --out build/crossings
 
 # start-up at tt with the photodiode's own capacitance, outside CI
+# (signoff sim exits 1: the 30 pF run misses the 5 ms of startup_2n; the datasheet reads the values)
 photodiode: venv extract
 	signoff sim signoff/teadub.toml startup --corner tt --at vdd=0.3 --at iload=2e-9 --at cphoto=0,1e-11,3e-11 --samples 0 --out build/photodiode
 

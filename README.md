@@ -103,7 +103,7 @@ Pass the tests (pytest, the layout build and its rule check, then `signoff run` 
 make test
 ```
 
-Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make model` the model's OSDI library with OpenVAF, `make crossings` the crossing runs outside CI, `make photodiode` the start-up runs with a photodiode capacitance, `make datasheet` the datasheet and its plots from the last `make test` and `make photodiode`, and `make tables` the sizing tables in `sizing/tables/`.
+Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make model` the model's OSDI library with OpenVAF, `make crossings` the crossing runs outside CI, `make photodiode` the start-up runs with a photodiode capacitance (it ends with an error, since signoff judges the 30 pF run against the 5 ms start-up row, which it misses; the datasheet reads its values), `make datasheet` the datasheet and its plots from the last `make test` and `make photodiode`, and `make tables` the sizing tables in `sizing/tables/`.
 
 ## Pins
 
@@ -146,7 +146,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone took 18 min 55 s of wall time on 8 cores. The whole `signoff run signoff/teadub.toml` took most of it (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
+`.ci/run` on a clean clone of 4d8ea9b, the commit that added the model, took 18 min 55 s of wall time on 8 cores; a later clean-clone run of c8efe9d, with the same circuits and its model decks held to one thread each, took 12 min 46 s. In the first run, the whole `signoff run signoff/teadub.toml` took most of the time (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
 
 ## Repository
 
