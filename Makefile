@@ -3,6 +3,11 @@
 PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
+
+# KLayout's Python, for the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots model photodiode datasheet
@@ -16,12 +21,34 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-# doubler at typical
-sim: venv
-	signoff sim signoff/teadub.toml doubler --corner tt
+# doubler at typical on the extracted blocks, without the mismatch samples
+# (in build/sim, so that the last make test's results stay for make datasheet)
+sim: kit-python extract
+	signoff sim signoff/teadub.toml doubler --corner tt --samples 0 --out build/sim
+
+.PHONY: kit-python lef views
+
+# stop early where PYTHON_EXE is not KLayout's Python
+kit-python:
+	@"$(PYTHON_EXE)" -c "import pya" 2>/dev/null || { \
+	  echo "error: PYTHON_EXE ($(PYTHON_EXE)) cannot import pya; set PYTHON_EXE to KLayout's Python"; exit 1; }
+
+# LEF abstract of the macro, written by Magic from its GDS
+LEF_CELL ?= teadub
+lef: kit-python layout
+	mkdir -p build/lef
+	LEF_CELL=$(LEF_CELL) LEF_GDS=build/gds/$(LEF_CELL).gds LEF_SPICE=ip/$(LEF_CELL).spice LEF_OUT=build/lef/$(LEF_CELL).lef \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl </dev/null
+
+# blackbox view, read by Icarus and Yosys through a small top that instantiates it
+views:
+	mkdir -p build/views
+	printf 'module views_top;\n  wire vin, vhigh, pg, vss;\n  teadub dut (.VIN(vin), .VHIGH(vhigh), .PG(pg), .VSS(vss));\nendmodule\n' > build/views/top.v
+	iverilog -o build/views/top.vvp -s views_top ip/teadub.v build/views/top.v
+	yosys -q -p 'read_verilog ip/teadub.v build/views/top.v; hierarchy -check -top views_top'
 
 # measurement tests, the drawn blocks' own rule check, then the whole sign-off of every configuration
-test: pytest rules signoff
+test: views pytest rules signoff
 
 # averaged Verilog-A model for ngspice
 model: build/model/teadub.osdi
@@ -31,7 +58,7 @@ build/model/teadub.osdi: model/teadub.va
 	openvaf $< -o $@
 
 # drawn blocks from the kit's PCells
-DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc
+DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc teadub_pgood teadub
 layout: venv
 	$(PY) layout/core.py $(DRAWN)
 
@@ -68,7 +95,7 @@ datasheet: venv model
 pytest: venv model
 	$(PY) -m pytest -v -s tests
 
-signoff: venv extract model
+signoff: venv extract model lef
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

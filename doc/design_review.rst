@@ -112,8 +112,28 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Blocks ``ring_hi_start`` at ss_cold.
      - ring_hi gets the same lever and its own budget: full swing with VHIGH - VIN of 0.1 V.
      - Row ``ring_hi_start`` (teadub_ring_hi) and ``ring_hi_swing``.
+   * - R4.1
+     - ``make sim`` on a fresh clone. The target depended on the virtual environment alone, so every run stopped with no extracted netlist under ``build/merged/``, ``layout/core.py`` stopped where PYTHON_EXE was not set, and the six mismatch samples ran as well.
+     - Breaks the README's first command.
+     - ``make sim`` builds the layout and its extraction first, PYTHON_EXE defaults to the KLayout Python that CI uses and the Makefile stops with a message naming it when it cannot import ``pya``, and the doubler runs at tt without the mismatch samples.
+     - ``make sim`` on a fresh clone with an empty HOME.
+   * - R4.2
+     - Every corner. The wires between the blocks were 2 fF estimates on each phase and top plate, while the drawn wiring inside the blocks was already 6.6 to 8.7 fF on each phase and 54 to 64 fF on each plate, and nothing measured the top-level wires.
+     - Risks every row that the wiring moves (``ratio_light``, ``iq``).
+     - The blocks are assembled into one drawn macro, ``teadub``, and every row of ``signoff/teadub.toml`` simulates its flat extracted netlist. The estimated capacitors left ``ip/teadub.spice``.
+     - The ``teadub_macro`` configuration (DRC, LVS, LEF and ``macro_ratio``) and every row of ``signoff/teadub.toml``. The README gives the extracted wiring of each phase and plate.
+   * - R4.3
+     - ss_cold, 0.25 V, 0.1 nA. The ratio was 1.560 against 1.5, six mismatch samples gave 1.547 to 1.572, and ring_hi's start at ff_hot, 0.25 V was 0.910 against 0.9, so a few femtofarads of top-level wire could take either under its limit.
+     - Risks ``ratio_light``, ``ratio_light_mismatch`` and ``ring_hi_start``.
+     - The floorplan keeps the phase wires under the driver cluster and lands each top plate on its rail with one riser. The mismatch row of the ratio runs at ss_cold as well as tt.
+     - ``ratio_light_mismatch`` at tt and ss_cold, ``macro_ratio`` at every corner, ``ring_hi_start``.
+   * - MR1
+     - Macro, ss_cold, 0.25 V, 0.1 nA. Each femtofarad on every phase costs ring_lo about 2.6% of its frequency there, so an absolute budget of 10 fF a phase would take the ratio to about 1.49.
+     - Breaks ``ratio_light`` and ``macro_ratio``; risks ``iq``.
+     - Budgets as increases over the separate blocks with their estimated wires: at most 2 fF more on each phase and 20 fF more on each top plate.
+     - The extracted wiring of each phase and plate in the README, ``macro_ratio`` at every corner and ``ratio_light_mismatch`` at tt and ss_cold.
 
 Status
 ------
 
-R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan. Every row above is covered by a row of ``signoff/teadub.toml`` or of the three block configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.
+R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, and MR1 in the plan of the macro. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.

@@ -646,10 +646,429 @@ def draw_sc():
     return top
 
 
+# macro
+
+# Place ring_lo under the driver cluster and ring_hi left of it, in one band
+# below sc, and take the sc frame as the macro's.
+LO_X, LO_Y = 139.0, -23.7
+HI_X, HI_Y = -36.0, -11.03
+
+# ring_lo phase links, their jog tracks over ring_lo and the sc gate drops
+# they reach: (ring side x, track y, drop x), or no track for a straight drop
+LO_LINK_Y = LO_Y + LO_LINK
+PHASE_ROUTE = {
+    1: (142.0, -8.5, 150.79),
+    2: (144.39, None, 144.39),
+    3: (150.0, -6.9, 155.59),
+    4: (153.0, -7.7, 149.19),
+}
+DROP_BOTTOM = -2.6
+
+# ring_hi top-plate risers by x, and the stage gaps that carry its supplies
+T_RISER = {1: HI_X + 33.0, 2: 30.75, 3: HI_X + 2 * HI_PITCH + 31.0,
+           4: HI_X + 3 * HI_PITCH + 31.0, 5: 45.0}
+HI_GAP = [HI_X + 34.17 + m * HI_PITCH for m in range(4)]
+
+# Tie ring_lo's rails up at the right of the cluster, clear of the phases.
+LO_VIN_X, LO_VSS_X = 163.2, 165.2
+VHIGH_PIN_X = 292.5
+
+# pgood sits over C_store in the array's free corner, its PG port on the edge
+PG_X, PG_Y = 297.4, 50.0
+
+
+def t_rail_left(k):
+    """Left end of sc's Metal3 rail for top plate T_k."""
+    tap = 2 * (k - 1) * SC_PITCH + CENTRE
+    switch_x = {j: 2 * (j - 1) * SC_PITCH + CENTRE + 3.4 for j in range(1, 6)}
+    after_of, before_of = (k - 2) % 5 + 1, k % 5 + 1
+    return min(tap + 1.5, switch_x[k] + 3.8, switch_x[after_of] + 2.69,
+               switch_x[before_of] + 0.49) - 0.3
+
+
+def column(cell, layer, x, y0, y1, width=0.3):
+    rect(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def row(cell, layer, y, x0, x1, width=0.3):
+    rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def wire_phases(top):
+    """Phases from ring_lo's links to the gate drops of sc."""
+    for k, (ring_x, track_y, drop_x) in PHASE_ROUTE.items():
+        port(top, "Metal2", f"A{k}", drop_x, DROP_BOTTOM - 0.5)
+        if track_y is None:
+            column(top, "Metal2", ring_x, LO_LINK_Y, DROP_BOTTOM + 0.1)
+            continue
+        column(top, "Metal2", ring_x, LO_LINK_Y, track_y + 0.15)
+        row(top, "Metal3", track_y, min(ring_x, drop_x) - 0.15, max(ring_x, drop_x) + 0.15)
+        column(top, "Metal2", drop_x, track_y - 0.15, DROP_BOTTOM + 0.1)
+        for x in (ring_x, drop_x):
+            cut(top, "Via2", x, track_y)
+
+    # drop A5 from ring_lo's return line onto its sc gate drop
+    a5_x, a5_y = 139.59, LO_Y + 19.33
+    cut(top, "Via2", a5_x, a5_y)
+    rect(top, "Metal2", a5_x - 0.15, a5_y - 0.15, a5_x + 0.15, -3.9)
+    port(top, "Metal2", "A5", a5_x, a5_y + 0.2)
+
+
+def wire_plates(top):
+    """Top plates from ring_hi's links up to sc's T rails."""
+    link_y = HI_Y + 5.19
+    for k in range(1, 5):
+        x = T_RISER[k]
+        pad_via(top, 1, x, link_y)
+        column(top, "Metal2", x, link_y, T_Y[k] + 0.15)
+        port(top, "Metal2", f"T{k}", x, VSS_Y + 2.0)
+        cut(top, "Via2", x, T_Y[k])
+        row(top, "Metal3", T_Y[k], x - 0.15, t_rail_left(k) + 1.0)
+
+    # T5 leaves ring_hi on its Metal3 return line
+    x, y = T_RISER[5], HI_Y + 8.5
+    cut(top, "Via2", x, y)
+    column(top, "Metal2", x, y - 0.15, T_Y[5] + 0.15)
+    port(top, "Metal2", "T5", x, VSS_Y + 2.0)
+    cut(top, "Via2", x, T_Y[5])
+
+
+def wire_supplies(top, left, bottom):
+    """Rails of the rings onto sc's rails, and the VIN, VSS and VHIGH pins."""
+
+    # merge ring_hi's VSS rail with sc's across the gap
+    rect(top, "Metal1", -13.0, HI_Y + 8.0, HI_X + 5 * HI_PITCH, VSS_Y + 0.3)
+
+    # lift ring_hi's VIN and VHIGH rails in two stage gaps
+    for x, y, rail_y in ((HI_GAP[2], HI_Y + 0.5, VIN_Y), (HI_GAP[3], HI_Y + 6.75, VHIGH_Y)):
+        pad_via(top, 1, x, y)
+        column(top, "Metal2", x, y, rail_y)
+        pad_via(top, 1, x, rail_y)
+
+    # run ring_lo's rails out right and up to sc's
+    for x, y, rail_y, low in ((LO_VIN_X, LO_Y + 19.33, VIN_Y, LO_Y + 19.33),
+                              (LO_VSS_X, LO_Y - 0.75, VSS_Y, bottom)):
+        rect(top, "Metal1", LO_X + 19.0, y - 0.5, x + 0.25, y + 0.5)
+        stack(top, x, y, 1, 3)
+        stack(top, x, rail_y, 1, 3)
+        column(top, "Metal3", x, low, rail_y)
+    port(top, "Metal3", "VSS", LO_VSS_X, bottom + 0.1)
+
+    # take VIN to the left edge from the input capacitors' tap
+    row(top, "Metal3", VIN_Y, left, -20.3)
+    port(top, "Metal3", "VIN", left + 0.1, VIN_Y)
+
+
+def draw_teadub():
+    top = gdstk.Cell("teadub")
+    sc, ring_lo, ring_hi = draw_sc(), draw_ring_lo(), draw_ring_hi()
+    place(top, sc, 0, 0)
+    place(top, ring_lo, LO_X, LO_Y)
+    place(top, ring_hi, HI_X, HI_Y)
+    (left, bottom), _ = top.bounding_box()
+    _, (right, height) = sc.bounding_box()
+
+    wire_phases(top)
+    wire_plates(top)
+    wire_supplies(top, left, bottom)
+
+    # bring VHIGH from sc's rail to the top edge
+    stack(top, VHIGH_PIN_X, VHIGH_Y, 1, 3)
+    column(top, "Metal3", VHIGH_PIN_X, VHIGH_Y, height)
+    port(top, "Metal3", "VHIGH", VHIGH_PIN_X, height - 0.1)
+
+    # feed pgood from that riser and from sc's VSS rail
+    place(top, draw_pgood(), PG_X, PG_Y)
+    row(top, "Metal3", PG_Y - 1.0, VHIGH_PIN_X, PG_X + 7.27)
+    column(top, "Metal3", PG_X + 7.12, PG_Y - 1.15, PG_Y + 0.1)
+    stack(top, PG_X + 8.8, VSS_Y, 1, 3)
+    column(top, "Metal3", PG_X + 8.8, VSS_Y, PG_Y + 0.1)
+    rect(top, "Metal3", right - 0.5, PG_Y + 7.8, right, PG_Y + 8.1)
+    port(top, "Metal3", "PG", right - 0.1, PG_Y + 7.95)
+    return top
+
+
+# power-good detector
+
+# place the detector's rows by y
+PG_RAIL_Y = 1.6
+PG_LONG_Y = 3.5
+PG_NMOS_Y = 5.7
+PG_PMOS_Y = 7.8
+PG_WELL_Y = 8.7
+PG_MIRROR_Y = 10.3
+PG_DIODE_Y = 14.1
+
+# Metal2 tracks between the short rows, and the gate contacts under them
+PG_Y_TRACK = 6.65
+PG_X2_TRACK = 7.25
+PG_GATE_Y = 5.25
+
+# port columns and the right edge
+PG_VHIGH_X = 7.12
+PG_VSS_X = 8.8
+PG_RIGHT = 23.0
+
+
+def poly_contact(cell, x, y):
+    """Poly pad with one contact and its Metal1 landing at (x, y)."""
+    box(cell, "GatPoly", x, y, 0.3, 0.3)
+    box(cell, "Cont", x, y, 0.16, 0.16)
+    box(cell, "Metal1", x, y, 0.26, 0.26)
+
+
+def jumper(cell, x, y):
+    """Via1 at (x, y) with square landings on Metal1 and Metal2."""
+    box(cell, "Metal1", x, y, 0.29, 0.33)
+    cut(cell, "Via1", x, y)
+    box(cell, "Metal2", x, y, 0.29, 0.29)
+
+
+def pgood_references(top):
+    """Substrate rail, the zero-VGS pair XR1 and XQ1, and XQ2 under the rail."""
+    place(top, device("ptap1", w="21.4u", l="1u"), 0.5, PG_RAIL_Y)
+
+    # place XR1 and XQ1 side by side, drains left
+    long_nmos = device("nmos", w="0.15u", l="10u", ng=1)
+    for x in (0.5, 11.76):
+        place(top, long_nmos, x, PG_LONG_Y)
+
+    # tie their gates down to the rail
+    for x in (5.0, 16.0):
+        rect(top, "GatPoly", x - 0.15, PG_LONG_Y - 0.6, x + 0.15, PG_LONG_Y - 0.05)
+        poly_contact(top, x, PG_LONG_Y - 0.45)
+        rect(top, "Metal1", x - 0.13, PG_RAIL_Y + 0.95, x + 0.13, PG_LONG_Y - 0.32)
+
+    # XQ2 hangs mirrored below the rail, so its width grows downward, away
+    # from every other shape, and a resized XQ2 still draws a matching layout.
+    place(top, device("nmos", w="0.15u", l="3u", ng=1), 18.76, 0.85, x_reflection=True)
+    rect(top, "GatPoly", 20.48, 0.9, 20.78, 1.45)
+    poly_contact(top, 20.63, 1.3)
+    rect(top, "Metal1", 20.5, 1.3, 20.76, PG_RAIL_Y + 0.05)
+    rect(top, "Metal1", 18.83, 0.57, 18.99, PG_RAIL_Y + 0.05)
+
+    # run q from XQ2 past the rail end to XQ1
+    rect(top, "Metal1", 22.27, 0.57, 22.43, PG_NMOS_Y + 0.3)
+    jumper(top, 22.35, PG_NMOS_Y + 0.15)
+
+
+def pgood_nmos(top):
+    """Short NMOS row: limits, Schmitt pull-down, XON and XF."""
+    y = PG_NMOS_Y
+    short = device("nmos", w="0.15u", l="0.13u", ng=1)
+    limit = device("nmos", w="0.15u", l="1u", ng=1)
+    place(top, limit, 1.9, y)
+    place(top, short, 3.95, y)
+    place(top, short, 5.07, y)
+    place(top, short, 6.4, y)
+    place(top, limit, 9.5, y)
+    place(top, device("nmos", w="0.6u", l="0.13u", ng=1), 13.0, y)
+    place(top, short, 17.5, y)
+
+    # drop the VSS terminals over the long gates to the rail
+    for x, top_y in ((2.05, y + 1.13), (9.65, y + 0.28), (13.66, y + 0.6), (18.22, y + 0.28)):
+        rect(top, "Metal1", x - 0.08, PG_RAIL_Y + 0.95, x + 0.08, top_y)
+
+    # tie the XNL and XR2 gates to their VSS drops
+    for x, drop in ((2.77, 2.05), (10.37, 9.65)):
+        rect(top, "GatPoly", x - 0.15, PG_GATE_Y - 0.15, x + 0.15, y - 0.05)
+        poly_contact(top, x, PG_GATE_Y)
+        rect(top, "Metal1", drop - 0.08, PG_GATE_Y - 0.13, x + 0.13, PG_GATE_Y + 0.13)
+
+    # bridge nl and nm, and take nm on to XN3
+    rect(top, "Metal1", 3.41, y + 0.02, 4.18, y + 0.28)
+    rect(top, "Metal1", 4.59, y + 0.02, 5.3, y + 0.28)
+    for x in (5.22, 6.55):
+        jumper(top, x, y + 0.15)
+    rect(top, "Metal2", 5.075, y + 0.005, 6.695, y + 0.295)
+
+    # join x1, r1 and x2 to the long pair below
+    rect(top, "Metal1", 0.57, PG_LONG_Y + 0.02, 0.73, PG_PMOS_Y + 0.28)
+    rect(top, "Metal1", 11.01, PG_LONG_Y + 0.02, 11.17, y + 0.28)
+    rect(top, "Metal1", 11.83, PG_LONG_Y + 0.02, 11.99, PG_X2_TRACK)
+
+    # take q from XF over to XQ1's drain column
+    jumper(top, 17.65, y + 0.15)
+    rect(top, "Metal2", 17.505, y + 0.005, 22.495, y + 0.295)
+
+
+def pgood_gates(top):
+    """Gate straps between the short rows, and the x2 and Y tracks."""
+    y = PG_NMOS_Y
+
+    # join the x2 gates of XN1, XN2, XP1 and XP2 on one poly bar
+    bar = PG_X2_TRACK
+    rect(top, "GatPoly", 2.57, bar - 0.15, 5.57, bar + 0.15)
+    for x0, x1 in ((4.32, 4.45), (5.44, 5.57)):
+        rect(top, "GatPoly", x0, y + 0.3, x1, bar)
+    for x0 in (2.57, 4.57):
+        rect(top, "GatPoly", x0, bar, x0 + 1.0, PG_PMOS_Y - 0.05)
+    poly_contact(top, 3.0, bar)
+    jumper(top, 3.0, bar)
+    rect(top, "Metal2", 2.855, bar - 0.15, 11.92, bar + 0.15)
+    stack(top, 11.92, bar, 1, 3)
+
+    # Run the Y gates of XN3, XON and XF up into XP3 and XOP. XOP's long gate
+    # carries Y between XON and XF.
+    for x0 in (6.77, 13.34, 17.87):
+        rect(top, "GatPoly", x0, y + 0.3, x0 + 0.13, PG_PMOS_Y - 0.05)
+
+    # tap Y at the XN3 and XON gates and at the XN2 and XP2 drains
+    for x in (6.835, 13.405):
+        poly_contact(top, x, PG_Y_TRACK)
+        jumper(top, x, PG_Y_TRACK)
+    rect(top, "Metal1", 5.71, y + 0.02, 5.87, PG_PMOS_Y + 0.28)
+    jumper(top, 5.79, PG_Y_TRACK)
+    rect(top, "Metal2", 5.645, PG_Y_TRACK - 0.15, 13.55, PG_Y_TRACK + 0.15)
+
+    # Jog the XS gate right to its contact on XNL's VSS drop, clear of x1.
+    rect(top, "GatPoly", 0.87, 6.55, 1.0, PG_PMOS_Y - 0.05)
+    rect(top, "GatPoly", 0.87, 6.55, 2.2, 6.85)
+    poly_contact(top, 2.05, 6.7)
+
+
+def pgood_pmos(top):
+    """Short PMOS row, the VHIGH rail and the mirror pair XD and XM."""
+    y = PG_PMOS_Y
+    place(top, device("pmos", w="0.15u", l="0.13u", ng=1), 0.5, y)
+    schmitt = device("pmos", w="0.15u", l="1u", ng=1)
+    for x in (2.2, 4.2, 6.2):
+        place(top, schmitt, x, y)
+    place(top, device("pmos", w="0.15u", l="10u", ng=1), 11.6, y)
+
+    # bridge pm and take it on to XP3
+    rect(top, "Metal1", 3.71, y + 0.02, 4.43, y + 0.28)
+    for x in (4.35, 6.35):
+        jumper(top, x, y + 0.15)
+    rect(top, "Metal2", 4.205, y + 0.005, 6.495, y + 0.295)
+
+    # take XP3's drain to the VSS column
+    jumper(top, 7.79, y + 0.15)
+    rect(top, "Metal2", 7.645, y + 0.005, PG_VSS_X, y + 0.295)
+    stack(top, PG_VSS_X, y + 0.15, 2, 3)
+
+    # raise k1 from XS and PG from XOP
+    stack(top, 1.22, y + 0.15, 1, 3)
+    stack(top, 22.19, y + 0.15, 1, 3)
+
+    # draw the VHIGH rail and tie the XP1 and XOP sources to it
+    place(top, device("ntap1", w="22u", l="1u"), 0.5, PG_WELL_Y)
+    for x in (2.35, 11.75):
+        rect(top, "Metal1", x - 0.08, y + 0.02, x + 0.08, PG_WELL_Y + 0.05)
+
+    # place XD and XM side by side, drains left, and join their implants
+    mirror = PG_MIRROR_Y
+    place(top, device("pmos", w="0.3u", l="10u", ng=1), 0.5, mirror)
+    place(top, device("pmos", w="1.2u", l="10u", ng=1), 11.78, mirror)
+    rect(top, "pSD", 11.3, mirror - 0.3, 11.7, mirror + 0.6)
+    for x in (11.03, 22.31):
+        rect(top, "Metal1", x - 0.08, PG_WELL_Y + 0.03, x + 0.08, mirror + 0.3)
+    rect(top, "NWell", 0, 7.0, 22.85, 11.9)
+
+    # land x2 on XM's drain
+    rect(top, "Metal3", 11.77, PG_X2_TRACK, 12.07, mirror + 0.15)
+    stack(top, 11.92, mirror + 0.15, 1, 3)
+
+    # contact both gates above and strap g from XD's drain to XM's gate
+    contact_y = 12.05
+    for x, gate_top in ((1.3, mirror + 0.48), (12.6, mirror + 1.38)):
+        rect(top, "GatPoly", x - 0.15, gate_top - 0.05, x + 0.15, contact_y + 0.15)
+        poly_contact(top, x, contact_y)
+        jumper(top, x, contact_y)
+    rect(top, "Metal2", 1.155, contact_y - 0.15, 12.745, contact_y + 0.15)
+    rect(top, "Metal1", 0.57, contact_y - 0.145, 1.445, contact_y + 0.145)
+
+
+def pgood_diodes(top):
+    """XK0 and XK1, each in a well tied to its own source."""
+    y = PG_DIODE_Y
+    place(top, device("pmos", w="0.15u", l="0.13u", ng=1), 0.58, y)
+    place(top, device("pmos", w="0.3u", l="1u", ng=1), 4.4, y)
+    tap = device("ntap1", w="1u", l="1u")
+    place(top, tap, 0.5, y + 0.9)
+    place(top, tap, 5.3, y + 0.9)
+
+    # The wells stand 2.2 um apart and their taps 3.3 um, since each tap's
+    # buried layer keeps NBL.c and NBL.d distances to the other well.
+    rect(top, "NWell", 0.2, y - 0.35, 1.8, y + 2.14)
+    rect(top, "NWell", 4.0, y - 0.35, 6.6, y + 2.14)
+
+    # run g from XD's drain up to XK0's source and well
+    rect(top, "Metal1", 0.57, PG_MIRROR_Y, 0.81, y + 0.95)
+
+    # contact the XK0 gate below and right, and take k0 to XK1
+    rect(top, "GatPoly", 0.95, y - 0.7, 1.08, y - 0.05)
+    rect(top, "GatPoly", 0.95, y - 0.7, 1.75, y - 0.4)
+    poly_contact(top, 1.6, y - 0.55)
+    rect(top, "Metal1", 1.22, y - 0.68, 1.38, y + 0.3)
+    rect(top, "Metal1", 1.22, y - 0.68, 4.63, y - 0.42)
+    rect(top, "Metal1", 4.47, y - 0.68, 4.63, y + 1.2)
+    rect(top, "Metal1", 4.47, y + 0.93, 5.4, y + 1.2)
+
+    # contact the XK1 gate below and tie it to the drain
+    rect(top, "GatPoly", 5.09, y - 0.7, 5.39, y - 0.1)
+    poly_contact(top, 5.24, y - 0.55)
+    rect(top, "Metal1", 5.11, y - 0.68, 6.01, y - 0.42)
+    rect(top, "Metal1", 5.85, y - 0.68, 6.01, y + 0.3)
+
+    # bring k1 over from XS
+    stack(top, 5.93, y - 0.55, 1, 3)
+    rect(top, "Metal3", 1.07, PG_PMOS_Y + 0.15, 1.37, y - 0.4)
+    rect(top, "Metal3", 1.07, y - 0.7, 6.08, y - 0.4)
+
+
+def pgood_output(top):
+    """XCPG over the mirror, and the port columns."""
+    cap_x, cap_y = 16.6, 11.1
+    place(top, device("cmim", w="5u", l="5u"), cap_x, cap_y)
+
+    # take the top plate past the sheet to its own Metal5 pad
+    exit_x, exit_y = 20.6, 8.9
+    rect(top, "TopMetal1", exit_x - 0.82, exit_y - 0.7, exit_x + 0.82, cap_y + 0.5)
+    rect(top, "Metal5", exit_x - 0.5, exit_y - 1.0, exit_x + 0.5, exit_y + 1.0)
+    box(top, "TopVia1", exit_x, exit_y, 0.42, 0.42)
+    stack(top, exit_x, exit_y, 3, 5)
+
+    # run PG from XON up past XOP's drain to the right edge
+    stack(top, 13.15, PG_NMOS_Y + 0.3, 1, 3)
+    pg_y = PG_PMOS_Y + 0.15
+    rect(top, "Metal3", 13.0, PG_NMOS_Y + 0.3, 13.3, pg_y + 0.15)
+    rect(top, "Metal3", 13.0, pg_y - 0.15, PG_RIGHT, pg_y + 0.15)
+    rect(top, "Metal3", exit_x - 0.15, pg_y, exit_x + 0.15, exit_y)
+    port(top, "Metal3", "PG", PG_RIGHT - 0.2, pg_y)
+
+    # take the bottom plate down the VSS column to the rail
+    plate_y = 12.8
+    stack(top, cap_x - 0.3, plate_y, 3, 5)
+    rect(top, "Metal3", PG_VSS_X - 0.15, plate_y - 0.15, cap_x - 0.3, plate_y + 0.15)
+    rect(top, "Metal3", PG_VSS_X - 0.15, 0, PG_VSS_X + 0.15, plate_y + 0.15)
+    stack(top, PG_VSS_X, PG_RAIL_Y + 0.5, 1, 3)
+    port(top, "Metal3", "VSS", PG_VSS_X, 0.2)
+
+    # join XN3's drain to the VHIGH rail and run it to the bottom edge
+    stack(top, PG_VHIGH_X, PG_NMOS_Y + 0.15, 1, 3)
+    stack(top, PG_VHIGH_X, PG_WELL_Y + 0.5, 1, 3)
+    rect(top, "Metal3", PG_VHIGH_X - 0.15, 0, PG_VHIGH_X + 0.15, PG_WELL_Y + 0.7)
+    port(top, "Metal3", "VHIGH", PG_VHIGH_X, 0.2)
+
+
+def draw_pgood():
+    top = gdstk.Cell("teadub_pgood")
+    pgood_references(top)
+    pgood_nmos(top)
+    pgood_gates(top)
+    pgood_pmos(top)
+    pgood_diodes(top)
+    pgood_output(top)
+    return top
+
+
 BLOCKS = {
     "teadub_ring_lo": draw_ring_lo,
     "teadub_ring_hi": draw_ring_hi,
     "teadub_sc": draw_sc,
+    "teadub_pgood": draw_pgood,
+    "teadub": draw_teadub,
 }
 
 

@@ -17,7 +17,7 @@ from teadub.rawfile import MeasureError  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "teadub.osdi"
 LEAVES = [f"ip/{cell}.spice" for cell in
-          ("teadub_ring_lo", "teadub_ring_hi", "teadub_sc", "teadub_pgood")]
+          ("teadub_ring_lo", "teadub_ring_hi", "teadub_sc", "teadub_pgood", "teadub")]
 RUNS_AT_ONCE = 3
 
 lock = threading.Lock()
@@ -68,7 +68,7 @@ def main():
             raise MeasureError(f"ring_lo stopped at VIN {vin} V (swing {found.get('swing')})")
         return found["frequency"]
 
-    # whole IP with no load and at the compared load, and the ring on sc
+    # whole IP with no load, at the compared load and with stiff supplies for the ring
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         open_circuit = pool.submit(doubler, "no_load", 0)
         compared = pool.submit(doubler, "compared", iload)

@@ -1,29 +1,31 @@
-* Lower ring on sc, near its operating point
+* Lower ring in the whole IP, near its operating point
 
 .include ip/teadub_ring_lo.spice
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
+.include ip/teadub_pgood.spice
+.include ip/teadub.spice
 .include tb/photodiode.spice
 
 .param vdd=0.30
 
 * supplies through 1 kOhm, VHIGH near its no-load level
 VINS vin_source 0 {vdd}
-RINS vin_source VIN 1k
+RINS vin_source vin 1k
 VHIS vhigh_source 0 {2 * vdd - 0.03}
-RHIS vhigh_source VHIGH 1k
+RHIS vhigh_source vhigh 1k
 
-XRING VIN 0 A1 A2 A3 A4 A5 teadub_ring_lo
-XHI VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
-XSC VIN VHIGH 0 A1 A2 A3 A4 A5 T1 T2 T3 T4 T5 teadub_sc
+* whole IP with its PG load
+xdut vin vhigh pg 0 teadub
+xpgload pgb pg vhigh 0 sg13g2_inv_1
 
 * count ring periods on phase A1
-bphase phase 0 v = v(a1) / {vdd}
+bphase phase 0 v = v(xdut.a1) / {vdd}
 xprobe phase probed period_count periods=4
 xend phase done period_count periods=6
 
 * start with the ring broken open
-.ic v(a1)=0 v(a2)={vdd} v(a3)=0 v(a4)={vdd} v(a5)={vdd}
+.ic v(xdut.a1)=0 v(xdut.a2)={vdd} v(xdut.a3)=0 v(xdut.a4)={vdd} v(xdut.a5)={vdd}
 
 .control
 set num_threads=1
@@ -43,8 +45,8 @@ stop when v(done) > 0.5
 tran 10n 100 0 $step_limit
 meas tran start when v(phase)=0.6 rise=5
 meas tran stop when v(phase)=0.6 rise=7
-meas tran low min v(a1) from=start to=stop
-meas tran high max v(a1) from=start to=stop
+meas tran low min v(xdut.a1) from=start to=stop
+meas tran high max v(xdut.a1) from=start to=stop
 meas tran supply avg v(vin) from=start to=stop
 let swing = (high - low) / supply
 let frequency = 2 / (stop - start)

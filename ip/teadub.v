@@ -1,0 +1,10 @@
+// Teadub blackbox
+
+(* blackbox *)
+module teadub (
+    inout  VIN,
+    inout  VHIGH,
+    output PG,
+    inout  VSS
+);
+endmodule

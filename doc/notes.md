@@ -56,6 +56,12 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The planted fault small_flying_caps was first expected to leave model_vhigh met, since the card comes from the same faulty circuit. Its run (the fault check of `signoff run`) read 11.96%: with a quarter of C_fly the pump's output bends under load (0.502 V at 0.98 nA, 0.450 V at 2 nA, 0.279 V at 3.9 nA), so the line through the outer runs misses the middle one. The fault is entered against model_vhigh as well as vhigh_2n.
 - R_out scales with 1/f_ring alone, but the switches also lose drive at lower VIN: at tt, R_out is 14.5 MOhm at 0.30 V and 24.2 MOhm at 0.25 V, where the ring runs only 8% faster (`signoff sim` model at tt). The datasheet's curves use each corner's card at its own VIN and show the transistor points at the other VIN beside them.
 
+## Macro
+
+- The macro's flat extraction first named none of the phases and plates, because the five stages of every block are alike and netgen matched them only up to a rotation (28 symmetries), so the benches' probes on A1 and T1 to T5 had no net. The top cell labels each phase and plate on its top-level wire, and the LEF script drops those inner labels from the pins.
+- The plan's floorplan put ring_hi with stage k under the switches of T_k. ring_hi's stage pitch (34.6 um) is not sc's (58.8 um), and ring_lo must sit under the driver cluster, so both rings share one band under sc: ring_lo under the cluster and ring_hi to its left. Each plate reaches its rail with one Metal2 riser and a Metal3 extension of its rail of up to 52 um (T4).
+- ring_lo is 21.6 um tall, and the phases allow it no other place than under the driver cluster, so the band adds 21.2 um to sc's 77.3 um and the macro is 357.2 x 98.5 um (35,181 um2), over the 0.033 mm2 budget. Meeting it needs a flatter ring_lo or the driver cluster moved beside a free corner of sc; neither was tried.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench on the schematics at the corners that the specification's ranges allow beyond the three sign-off corners (tb/crossings.toml): ss at 70 C and ff at 0 C, each at 0.25 and 0.40 V, and tt, ss and ff with the passives at the opposite extreme from the transistors. Its last run (ring_lo 1.5 times wider, gmin 1e-15 S) met every row at every crossing, and nothing needed mending.
