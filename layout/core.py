@@ -799,7 +799,7 @@ PG_WELL_Y = 8.7
 PG_MIRROR_Y = 10.3
 PG_DIODE_Y = 14.1
 
-# Metal2 tracks between the short rows, and the gate contacts under them
+# Metal2 tracks between the short rows, and the gate contacts below the NMOS
 PG_Y_TRACK = 6.65
 PG_X2_TRACK = 7.25
 PG_GATE_Y = 5.25
@@ -818,7 +818,10 @@ def poly_contact(cell, x, y):
 
 
 def jumper(cell, x, y):
-    """Via1 at (x, y) with square landings on Metal1 and Metal2."""
+    """Via1 at (x, y) with landings on Metal1 and Metal2."""
+
+    # The Metal1 landing is 0.33 um tall so that a lone one still meets the
+    # 0.09 um2 of M1.d.
     box(cell, "Metal1", x, y, 0.29, 0.33)
     cut(cell, "Via1", x, y)
     box(cell, "Metal2", x, y, 0.29, 0.29)
@@ -857,6 +860,8 @@ def pgood_nmos(top):
     y = PG_NMOS_Y
     short = device("nmos", w="0.15u", l="0.13u", ng=1)
     limit = device("nmos", w="0.15u", l="1u", ng=1)
+
+    # place XNL, XN1, XN2, XN3, XR2, XON and XF
     place(top, limit, 1.9, y)
     place(top, short, 3.95, y)
     place(top, short, 5.07, y)
@@ -930,6 +935,8 @@ def pgood_gates(top):
 def pgood_pmos(top):
     """Short PMOS row, the VHIGH rail and the mirror pair XD and XM."""
     y = PG_PMOS_Y
+
+    # place XS, XP1, XP2, XP3 and XOP
     place(top, device("pmos", w="0.15u", l="0.13u", ng=1), 0.5, y)
     schmitt = device("pmos", w="0.15u", l="1u", ng=1)
     for x in (2.2, 4.2, 6.2):
@@ -982,14 +989,17 @@ def pgood_pmos(top):
 def pgood_diodes(top):
     """XK0 and XK1, each in a well tied to its own source."""
     y = PG_DIODE_Y
+
+    # place XK0 and XK1, each with a tap above it
     place(top, device("pmos", w="0.15u", l="0.13u", ng=1), 0.58, y)
     place(top, device("pmos", w="0.3u", l="1u", ng=1), 4.4, y)
     tap = device("ntap1", w="1u", l="1u")
     place(top, tap, 0.5, y + 0.9)
     place(top, tap, 5.3, y + 0.9)
 
-    # The wells stand 2.2 um apart and their taps 3.3 um, since each tap's
-    # buried layer keeps NBL.c and NBL.d distances to the other well.
+    # The wells stand 2.2 um apart and their taps 3.3 um, because ntap1 draws
+    # nBuLay, which NBL.d keeps 2.2 um from the other well and NBL.c 3.2 um
+    # from the other tap's.
     rect(top, "NWell", 0.2, y - 0.35, 1.8, y + 2.14)
     rect(top, "NWell", 4.0, y - 0.35, 6.6, y + 2.14)
 

@@ -62,6 +62,9 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The plan's floorplan put ring_hi with stage k under the switches of T_k. ring_hi's stage pitch (34.6 um) is not sc's (58.8 um), and ring_lo must sit under the driver cluster, so both rings share one band under sc: ring_lo under the cluster and ring_hi to its left. Each plate reaches its rail with one Metal2 riser and a Metal3 extension of its rail of up to 52 um (T4).
 - ring_lo is 21.6 um tall, and the phases allow it no other place than under the driver cluster, so the band adds 21.2 um to sc's 77.3 um and the macro is 357.2 x 98.5 um (35,181 um2), over the 0.033 mm2 budget. Meeting it needs a flatter ring_lo or the driver cluster moved beside a free corner of sc; neither was tried.
 
+- Drawing pgood: the kit inverter that loads PG was looked for as a layout until its layout and extracted keys were emptied in the detector's configuration; a lone 0.29 x 0.29 um via landing missed the Metal1 area rule (M1.d) and is 0.29 x 0.33 um; the 22 um ntap1 insets its Metal1 by 0.21 um, so XM's source strap runs over the rail's full height (M1.a); the top-plate exit of XCPG stuck out past the plate's TopMetal1 (TM1.a) and was moved inside it. ntap1 draws nBuLay, so the g and k0 wells sit 2.2 um apart (NBL.d).
+- The detector's schematic gives its 0.15 um devices as = ad = 0.051 pF and ps = pd = 0.98 um, about half of what the PCells draw (0.1005 pF, 1.34 um), because the drawn source and drain are at least 0.3 um wide. The drawn detector rises at 0.4263 V against 0.4267 V on the schematic at tt (`signoff run signoff/teadub_pgood.toml` and `signoff sim --schematic`), so the estimate was left as it is.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench on the schematics at the corners that the specification's ranges allow beyond the three sign-off corners (tb/crossings.toml): ss at 70 C and ff at 0 C, each at 0.25 and 0.40 V, and tt, ss and ff with the passives at the opposite extreme from the transistors. Its last run (ring_lo 1.5 times wider, gmin 1e-15 S) met every row at every crossing, and nothing needed mending.
