@@ -37,13 +37,12 @@ TEMPLATE = ROOT / "doc" / "datasheet.in.md"
 TARGET = ROOT / "doc" / "datasheet.md"
 IMAGES = ROOT / "doc" / "img"
 
-CONFIGS = ["teadub", "teadub_ring_lo", "teadub_ring_hi", "teadub_sc"]
-DRAWN = ["teadub_ring_lo", "teadub_ring_hi", "teadub_sc"]
-CURVE_VIN = (0.25, 0.30, 0.40)
+CONFIGS = ["teadub", "teadub_macro", "teadub_pgood", "teadub_ring_lo", "teadub_ring_hi", "teadub_sc"]
 
-# Every bench of the models configuration runs ring_lo, ring_hi and sc from
-# their extracted netlists, except pgood, which is never drawn.
-SCHEMATIC_BENCHES = {"pgood"}
+# drawn cells by the configuration that judges their layout
+DRAWN = {"teadub": "teadub_macro", "teadub_pgood": "teadub_pgood", "teadub_ring_lo": "teadub_ring_lo",
+         "teadub_ring_hi": "teadub_ring_hi", "teadub_sc": "teadub_sc"}
+CURVE_VIN = (0.25, 0.30, 0.40)
 
 
 def say(message):
@@ -126,8 +125,6 @@ def source(config, row):
         return "model"
     if figure == "model.vhigh_error":
         return "model against extracted"
-    if config == "teadub" and figure.split(".")[0] in SCHEMATIC_BENCHES:
-        return "schematic"
     return "extracted"
 
 
@@ -453,11 +450,11 @@ def photodiode_table():
 
 def areas():
     lines = ["| Block | Area |", "|---|---|"]
-    for cell in DRAWN:
-        report, _ = run_date(cell)
+    for cell, config in DRAWN.items():
+        report, _ = run_date(config)
         area = report["figures"].get(f"{cell}.area_um2")
         if area is None:
-            fail(f"build/signoff/{cell}/report.json has no area")
+            fail(f"build/signoff/{config}/report.json has no area")
         lines.append(f"| {cell} | {area:,.0f} um2 |")
     return "\n".join(lines)
 
