@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/teadub.toml` in the checkout 
 | PG rising threshold of the drawn detector (teadub_pgood) | 0.34 to 0.50 V | 0.426 (tt), 0.455 (ss_cold), 0.399 V (ff_hot) | all | extracted detector | met |
 | Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.44% (0.5549 V against the transistors) | tt | model against extracted macro | met |
 
-The three leaf configurations (ring_lo's start, ring_hi's start and sc's ratio) were not rerun for this version, since their blocks did not change; their figures in the CI run of 2a98f05 were 0.992 to 1.008, 0.910 to 0.968 and 1.609 to 1.946.
+The datasheet (`doc/datasheet.md`) was generated from the CI run of 2a98f05 on the separate blocks with the estimated wires, and has not been regenerated from the macro yet; its generator (`make datasheet`) reads the macro's configurations. The three leaf configurations (ring_lo's start, ring_hi's start and sc's ratio) passed again in the same checkout (`signoff run` on each); their blocks did not change.
 
 ![start-up at tt](doc/img/startup_tt.png)
 
@@ -175,7 +175,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 4d8ea9b, the commit that added the model, took 18 min 55 s of wall time on 8 cores; a later clean-clone run of c8efe9d, with the same circuits and its model decks held to one thread each, took 12 min 46 s. In the first run, the whole `signoff run signoff/teadub.toml` took most of the time (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
+The CI time of this version, with the macro, the detector and the mismatch row at ss_cold, has not been measured on a clean clone yet; the macro configuration took about 3 minutes in the checkout (`signoff run signoff/teadub_macro.toml`), with its planted fault caught by LVS in 6 s. `.ci/run` on a clean clone of 4d8ea9b, the commit that added the model, took 18 min 55 s of wall time on 8 cores; a later clean-clone run of c8efe9d, with the same circuits and its model decks held to one thread each, took 12 min 46 s. In the first run, the whole `signoff run signoff/teadub.toml` took most of the time (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
 
 ## Repository
 
