@@ -64,6 +64,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 
 - Drawing pgood: the kit inverter that loads PG was looked for as a layout until its layout and extracted keys were emptied in the detector's configuration; a lone 0.29 x 0.29 um via landing missed the Metal1 area rule (M1.d) and is 0.29 x 0.33 um; the 22 um ntap1 insets its Metal1 by 0.21 um, so XM's source strap runs over the rail's full height (M1.a); the top-plate exit of XCPG stuck out past the plate's TopMetal1 (TM1.a) and was moved inside it. ntap1 draws nBuLay, so the g and k0 wells sit 2.2 um apart (NBL.d).
 - The detector's schematic gives its 0.15 um devices as = ad = 0.051 pF and ps = pd = 0.98 um, about half of what the PCells draw (0.1005 pF, 1.34 um), because the drawn source and drain are at least 0.3 um wide. The drawn detector rises at 0.4263 V against 0.4267 V on the schematic at tt (`signoff run signoff/teadub_pgood.toml` and `signoff sim --schematic`), so the estimate was left as it is.
+- The first LEF of the macro gave every label of its top cell a pin, so the inner labels A1 to A5 and T1 to T5 became pins and signoff's lef check failed. `layout/lef.tcl` takes the pins from the `.subckt` line of `ip/teadub.spice` instead. A plain `lef write` put whole nets, gate poly included, into the pins, so the script writes with `-hide`, and since Magic exits 0 after a Tcl error, it checks each step and exits 1 itself.
 
 ## Crossings
 
