@@ -2,8 +2,11 @@
 
 .subckt teadub VIN VHIGH PG VSS
 
-* lower ring
-xlo VIN VSS A1 A2 A3 A4 A5 teadub_ring_lo
+* lower ring, its feedback wells on NW
+xlo VIN VSS A1 A2 A3 A4 A5 NW teadub_ring_lo
+
+* light-load speed control on NW
+xsp VIN VHIGH VSS NW teadub_speed
 
 * upper ring on the top plates
 xhi VHIGH VIN VSS T1 T2 T3 T4 T5 teadub_ring_hi

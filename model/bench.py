@@ -17,7 +17,7 @@ from teadub.rawfile import MeasureError  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "teadub.osdi"
 LEAVES = [f"ip/{cell}.spice" for cell in
-          ("teadub_ring_lo", "teadub_ring_hi", "teadub_sc", "teadub_pgood", "teadub")]
+          ("teadub_ring_lo", "teadub_speed", "teadub_ring_hi", "teadub_sc", "teadub_pgood", "teadub")]
 RUNS_AT_ONCE = 3
 
 lock = threading.Lock()

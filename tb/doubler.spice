@@ -1,6 +1,7 @@
 * Teadub doubler, steady state
 
 .include ip/teadub_ring_lo.spice
+.include ip/teadub_speed.spice
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 .include ip/teadub_pgood.spice

@@ -1,6 +1,7 @@
 * Lower ring in the whole IP, near its operating point
 
 .include ip/teadub_ring_lo.spice
+.include ip/teadub_speed.spice
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 .include ip/teadub_pgood.spice

@@ -9,7 +9,7 @@ RINS vin_source VIN 1k
 VHIS vhigh_source 0 {2 * vdd}
 RHIS vhigh_source VHIGH 1k
 
-XRING VIN 0 A1 A2 A3 A4 A5 teadub_ring_lo
+XRING VIN 0 A1 A2 A3 A4 A5 0 teadub_ring_lo
 XHI VHIGH VIN 0 T1 T2 T3 T4 T5 teadub_ring_hi
 XSC VIN VHIGH 0 A1 A2 A3 A4 A5 T1 T2 T3 T4 T5 teadub_sc
 

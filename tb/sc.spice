@@ -1,6 +1,7 @@
 Switched-capacitor network at light load, VIN from a stiff source
 
 .include ip/teadub_ring_lo.spice
+.include ip/teadub_speed.spice
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 .include ip/teadub_pgood.spice

@@ -1,6 +1,7 @@
 * Teadub start-up from 0 V
 
 .include ip/teadub_ring_lo.spice
+.include ip/teadub_speed.spice
 .include ip/teadub_ring_hi.spice
 .include ip/teadub_sc.spice
 .include ip/teadub_pgood.spice
