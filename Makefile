@@ -10,7 +10,7 @@ export PYTHON_EXE
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots model photodiode datasheet
+.PHONY: all venv sim test pytest signoff tables layout rules crossings extract plots model photodiode datasheet wiring
 
 all: sim
 
@@ -69,6 +69,10 @@ extract: layout
 	  signoff extract layout/extract.toml $$cell || exit 1; \
 	  $(PY) layout/fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# README's wiring table from the last make extract
+wiring: venv
+	$(PY) layout/wiring.py --netlists build/extracted --readme README.md
 
 # layout pictures for the README (doc/img/ holds the committed copies)
 plots: layout

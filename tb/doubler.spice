@@ -9,6 +9,7 @@
 .include tb/photodiode.spice
 
 .param vdd=0.30 iload=2n
+.param settle=16 hold=9
 
 * photodiode into the VIN pin, on the servo
 vtarget target 0 {vdd}
@@ -25,12 +26,12 @@ xpgload pgb pg vhigh 0 sg13g2_inv_1
 vload vhigh sink 0
 xload sink 0 load_sink iload={iload}
 
-* settle 16 periods, average the last 4, hold 9
+* settle SETTLE periods, average the last 4, hold HOLD
 bphase phase 0 v = v(xdut.a1) / v(target)
 xprobe phase probed period_count periods=4
-xwindow phase window period_count periods=12
-xhold phase hold period_count periods=16
-xend phase done period_count periods=25
+xwindow phase window period_count periods={settle - 4}
+xhold phase hold period_count periods={settle}
+xend phase done period_count periods={settle + hold}
 
 * start near the operating point, with the ring broken open
 .ic v(vin)={vdd} v(vhigh)={2 * vdd - 0.03}
@@ -69,7 +70,7 @@ stop when v(done) > 0.5
 tran 10n 100 0 $step_limit
 
 set filetype=binary
-write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.nw)
 .endc
 
 .end

@@ -38,14 +38,15 @@ biph IPH 0 v = (1 - min(1, v(weight))) * v(servo) + min(1, v(weight)) * v(sum) /
 
 * Ring period counter. DONE rises to 1 at the rising edge of PHASE (a share
 * of VIN) that ends the PERIODS-th whole period after the first one, and
-* stays high. Digital dividers count without adding stiffness to the run.
-.subckt period_count PHASE DONE PERIODS=1
+* stays high, with an edge of EDGE seconds. Digital dividers count without
+* adding stiffness to the run.
+.subckt period_count PHASE DONE PERIODS=1 EDGE=1n
 aedge [PHASE] [edge] threshold
 adivide edge count divider
 alevel [count] [DONE] level
 .model threshold adc_bridge(in_low=0.4 in_high=0.6)
 .model divider d_fdiv(div_factor={PERIODS + 1001} high_cycles=1000 i_count=1001)
-.model level dac_bridge(out_low=0 out_high=1)
+.model level dac_bridge(out_low=0 out_high=1 t_rise={EDGE} t_fall={EDGE})
 .ends
 
 * Load sink: constant above 0.1 V, falling linearly to zero at 0 V

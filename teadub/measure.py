@@ -154,3 +154,63 @@ def worst_in_window(values, low, high):
     if not high > low:
         raise ValueError(f"the window {low} to {high} is empty")
     return min(results, key=lambda value: min(value - low, high - value))
+
+
+def period_averages(time, values, edges):
+    """Average of values over each whole period between consecutive edges."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} period edges hold no whole period")
+    return np.array([average(time, values, start, stop)
+                     for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def settled_value(averages, band, count=5):
+    """Mean of the last count period averages, each of which must lie within band of it."""
+    if len(averages) < count:
+        raise MeasureError(f"{len(averages)} whole periods, fewer than the {count} of the tail")
+    tail = np.asarray(averages[-count:], dtype=float)
+    value = float(np.mean(tail))
+    spread = float(np.max(np.abs(tail - value)))
+    if spread > band:
+        raise MeasureError(
+            f"not settled: the last {count} period averages stray {spread * 1e3:.1f} mV "
+            f"from their mean {value:.4f} V, more than {band * 1e3:.1f} mV")
+    return value
+
+
+def excursions(averages, settled, band):
+    """Runs of period averages beyond settled +- band, as (first index, side) pairs."""
+    deviation = np.asarray(averages, dtype=float) - settled
+    sides = np.where(deviation > band, 1, np.where(deviation < -band, -1, 0))
+    runs = []
+    previous = 0
+    for index, side in enumerate(sides):
+        if side != 0 and side != previous:
+            runs.append((index, int(side)))
+        previous = side
+    return runs
+
+
+def overshoots(averages, settled, band, before):
+    """Count the excursions of a step response past its settled value.
+
+    The series is of period averages, so ripple within a period never counts.
+    The approach from the value before the step is no overshoot: only the
+    excursions beyond the band that begin once the series has reached the
+    settled value count, each once, on either side.
+    """
+    deviation = np.asarray(averages, dtype=float) - settled
+    start_side = 1.0 if before > settled else -1.0
+    reached = np.nonzero(deviation * start_side <= 0)[0]
+    if len(reached) == 0:
+        return 0
+    return sum(1 for index, _ in excursions(averages, settled, band) if index >= reached[0])
+
+
+def settling_periods(averages, settled, band):
+    """Whole periods until the period averages come within band of settled for good."""
+    averages = np.asarray(averages, dtype=float)
+    outside = np.nonzero(np.abs(averages - settled) > band)[0]
+    if len(averages) == 0 or (len(outside) and outside[-1] == len(averages) - 1):
+        raise MeasureError(f"never within {band * 1e3:.1f} mV of {settled:.4f} V")
+    return int(outside[-1]) + 2 if len(outside) else 1

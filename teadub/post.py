@@ -12,6 +12,11 @@ from .rawfile import MeasureError, read
 VIN_TOLERANCE = 2e-3
 PG_FLOOR = 0.34
 
+# Period averages of VHIGH within STEP_BAND of a settled value count as
+# settled, and the last STEP_TAIL periods of each load give its value.
+STEP_BAND = 5e-3
+STEP_TAIL = 5
+
 
 def _emit(name, value):
     # a count or figure of exactly zero prints as 0, never -0
@@ -21,7 +26,8 @@ def _emit(name, value):
 def doubler_figures(folder):
     """Figures of one doubler run, from its raw file."""
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
-    names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)"]
+    names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)",
+             "v(xdut.nw)"]
     time, vec = read(folder / "doubler.raw", names + plates)
     phase, target = vec["v(xdut.a1)"], vec["v(target)"]
 
@@ -60,6 +66,9 @@ def doubler_figures(folder):
         "frequency": periods / (stop - start),
         "vin": vin,
         "periods": periods,
+        "nw": measure.average(time, vec["v(xdut.nw)"], start, stop),
+        "nw_span": float(np.ptp(vec["v(xdut.nw)"][window])),
+        "ripple": float(np.ptp(vec["v(vhigh)"][window])),
     }
 
 
@@ -71,9 +80,9 @@ def doubler(folder):
 
 def startup(folder):
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
-    names = ["v(vin)", "v(vhigh)", "v(pg)", "v(xdut.a1)", "v(target)"] + plates
+    names = ["v(vin)", "v(vhigh)", "v(pg)", "v(xdut.a1)", "v(target)", "v(xdut.nw)"] + plates
     time, vec = read(folder / "startup.raw", names)
-    vhigh, pg = vec["v(vhigh)"], vec["v(pg)"]
+    vhigh, pg, nw = vec["v(vhigh)"], vec["v(pg)"], vec["v(xdut.nw)"]
 
     # final value from a settled tail
     edges = measure.crossings(time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], "rise")
@@ -81,6 +90,13 @@ def startup(folder):
         raise MeasureError(f"VHIGH has not settled after {max(len(edges) - 1, 0)} periods")
     final = measure.average(time, vhigh, edges[-11], edges[-1])
     t90 = measure.settling_time(time, vhigh, final, 0.0)
+    vin_final = measure.average(time, vec["v(vin)"], edges[-11], edges[-1])
+    if vin_final <= 0:
+        raise MeasureError(f"VIN averages {vin_final:.4f} V over the last ten periods")
+
+    # NW before VHIGH first reaches 90%, and once settled
+    nw_early = float(np.max(nw[time <= t90]))
+    nw_final = measure.average(time, nw, edges[-11], edges[-1])
 
     # detector during the ramp
     false_count = measure.false_asserts(time, vhigh, pg, PG_FLOOR)
@@ -97,7 +113,88 @@ def startup(folder):
     else:
         print("note: PG never asserted during start-up")
     _emit("top_swing", swing)
+    _emit("ratio_final", final / vin_final)
+    _emit("nw_early", nw_early)
+    _emit("nw_final", nw_final)
     _emit("periods", len(edges) - 1)
+
+
+def _times(values):
+    return ", ".join(f"{value * 1e3:.3f} ms" for value in values) or "no time"
+
+
+def _segment(time, edges, start, stop, name):
+    inside = edges[(edges > start) & (edges < stop)]
+    if len(inside) < STEP_TAIL + 1:
+        raise MeasureError(
+            f"the {name} load holds {max(len(inside) - 1, 0)} whole periods, "
+            f"fewer than the {STEP_TAIL} of its tail")
+    return inside
+
+
+def step_figures(folder):
+    """Figures of one load-step run, from its raw file."""
+    names = ["v(vin)", "v(vhigh)", "v(xdut.a1)", "v(target)", "v(hold)", "v(heavy)"]
+    time, vec = read(folder / "step.raw", names)
+    vin, vhigh, target = vec["v(vin)"], vec["v(vhigh)"], vec["v(target)"][-1]
+
+    # load steps: heavy, light, heavy, light
+    to_heavy = measure.crossings(time, vec["v(heavy)"], 0.5, "rise")
+    to_light = measure.crossings(time, vec["v(heavy)"], 0.5, "fall")
+    if len(to_heavy) != 1 or len(to_light) != 2 or not to_light[0] < to_heavy[0] < to_light[1]:
+        raise MeasureError(
+            f"the load steps to heavy at {_times(to_heavy)} and to light at {_times(to_light)}, "
+            "where it must go heavy, light, heavy, light")
+    edges = measure.crossings(time, vec["v(xdut.a1)"], 0.5 * target, "rise")
+
+    # held photocurrent sets VIN at the heavy load
+    held = np.nonzero(vec["v(hold)"] > 0.5)[0]
+    if len(held) == 0:
+        raise MeasureError("the run never reached its hold")
+    after_hold = edges[(edges >= time[held[0]]) & (edges < to_light[0])][1:]
+    if len(after_hold) < 2:
+        raise MeasureError("no whole period at the held photocurrent before the first step")
+    vin_held = measure.average(time, vin, after_hold[0], after_hold[-1])
+    if abs(vin_held - target) > VIN_TOLERANCE:
+        raise MeasureError(
+            f"VIN averages {vin_held:.4f} V at the held photocurrent, more than "
+            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target:.4f} V")
+
+    # period averages of each load and its settled tail
+    first = _segment(time, edges, to_light[0], to_heavy[0], "first light")
+    heavy = _segment(time, edges, to_heavy[0], to_light[1], "heavy")
+    last = _segment(time, edges, to_light[1], time[-1], "last light")
+    series = [measure.period_averages(time, vhigh, part) for part in (first, heavy, last)]
+    levels = [measure.settled_value(averages, STEP_BAND, STEP_TAIL) for averages in series]
+    vin_levels = [measure.average(time, vin, part[-STEP_TAIL - 1], part[-1])
+                  for part in (first, heavy, last)]
+
+    # response to each step
+    up = measure.overshoots(series[1], levels[1], STEP_BAND, levels[0])
+    down = measure.overshoots(series[2], levels[2], STEP_BAND, levels[1])
+    after_step = time >= to_heavy[0]
+    under_heavy = after_step & (time <= to_light[1])
+    if np.any(vin[after_step] <= 0):
+        raise MeasureError("VIN reaches 0 V after the step")
+
+    return {
+        "trough": float(np.min(vhigh[under_heavy])),
+        "overshoots": measure.worst([up, down], "max"),
+        "overshoots_to_heavy": up,
+        "overshoots_to_light": down,
+        "ratio_min": float(np.min(vhigh[after_step] / vin[after_step])),
+        "settle_periods": measure.settling_periods(series[1], levels[1], STEP_BAND),
+        "vin_light_before": vin_levels[0],
+        "vin_heavy": vin_levels[1],
+        "vin_light_after": vin_levels[2],
+        "vhigh_heavy": levels[1],
+        "vhigh_light": levels[2],
+    }
+
+
+def step(folder):
+    for name, value in step_figures(folder).items():
+        _emit(name, value)
 
 
 def pgood(folder):
@@ -108,7 +205,7 @@ def pgood(folder):
     _emit("hysteresis", (rise - fall) * 1e3)
 
 
-BENCHES = {"doubler": doubler, "startup": startup, "pgood": pgood}
+BENCHES = {"doubler": doubler, "startup": startup, "step": step, "pgood": pgood}
 
 
 def main(argv):

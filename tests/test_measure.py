@@ -191,3 +191,95 @@ def test_lowest_relative_empty_or_garbled_fails():
     bad[5] = np.nan
     with pytest.raises(MeasureError):
         measure.lowest_relative(time, [bad], vin, 0, 1e-3)
+
+
+def _ringing(periods=40, decay=0.625, cycle=10, size=0.08, ripple=0.0):
+    """Damped cosine about 0.56 V on a 100 us ring, with an optional five-tooth ripple."""
+    time = np.linspace(0, periods * 1e-4, periods * 400 + 1)
+    response = 0.56 + size * np.exp(-time / (decay * 1e-3)) * np.cos(2 * np.pi * time / (cycle * 1e-4))
+    if ripple:
+        response = response + ripple * (time / 2e-5 - np.floor(time / 2e-5) - 0.5)
+    edges = np.arange(periods + 1) * 1e-4
+    return time, response, edges
+
+
+def test_period_averages_known():
+    print("checks: a sine of one period averages to its offset, a ramp to its midpoints")
+    time = np.linspace(0, 3e-4, 3001)
+    edges = np.array([0, 1e-4, 2e-4, 3e-4])
+    sine = 0.5 + 0.1 * np.sin(2 * np.pi * time / 1e-4)
+    assert measure.period_averages(time, sine, edges) == pytest.approx([0.5] * 3, abs=1e-6)
+    ramp = time / 1e-4
+    assert measure.period_averages(time, ramp, edges) == pytest.approx([0.5, 1.5, 2.5], abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.period_averages(time, ramp, edges[:1])
+
+
+def test_overshoots_damped_known():
+    print("checks: 80 mV ringing with extremes 37, 17, 7.5 and 3.4 mV gives 3 overshoots beyond 5 mV")
+    time, response, edges = _ringing()
+    averages = measure.period_averages(time, response, edges)
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.64) == 3
+    assert measure.overshoots(averages, 0.56, 10e-3, 0.64) == 2
+
+
+def test_overshoots_monotone_none():
+    print("checks: an exponential approach has no overshoot")
+    time = np.linspace(0, 4e-3, 16001)
+    response = 0.56 + 0.08 * np.exp(-time / 0.5e-3)
+    averages = measure.period_averages(time, response, np.arange(41) * 1e-4)
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.64) == 0
+
+
+def test_overshoots_either_direction():
+    print("checks: the mirrored response, rising from below, counts the same")
+    time, response, edges = _ringing()
+    mirrored = 2 * 0.56 - response
+    averages = measure.period_averages(time, mirrored, edges)
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.48) == 3
+
+
+def test_overshoots_ripple_does_not_count():
+    print("checks: 25 mV of ripple, five teeth a period, adds no overshoot")
+    time = np.linspace(0, 4e-3, 16001)
+    response = 0.56 + 0.08 * np.exp(-time / 0.5e-3)
+    response = response + 0.025 * (time / 2e-5 - np.floor(time / 2e-5) - 0.5)
+    averages = measure.period_averages(time, response, np.arange(41) * 1e-4)
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.64) == 0
+    time, response, edges = _ringing(ripple=0.025)
+    averages = measure.period_averages(time, response, edges)
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.64) == 3
+
+
+def test_overshoots_approach_is_not_one():
+    print("checks: a slow approach that leaves the band twice on its own side counts 0")
+    averages = np.array([0.62, 0.60, 0.563, 0.57, 0.566, 0.5601, 0.5600, 0.5599, 0.5600])
+    assert measure.overshoots(averages, 0.56, 5e-3, 0.64) == 0
+    assert len(measure.excursions(averages, 0.56, 5e-3)) == 2
+
+
+def test_settling_periods_known():
+    print("checks: an 80 mV exponential with tau 0.5 ms is within 5 mV from the 15th period on")
+    time = np.linspace(0, 4e-3, 16001)
+    response = 0.56 + 0.08 * np.exp(-(time + 5.5e-6) / 0.5e-3)
+    averages = measure.period_averages(time, response, np.arange(41) * 1e-4)
+    assert measure.settling_periods(averages, 0.56, 5e-3) == 15
+    assert measure.settling_periods(np.full(5, 0.56), 0.56, 5e-3) == 1
+
+
+def test_settling_periods_never_fails():
+    print("checks: a series that ends outside the band has not settled")
+    with pytest.raises(MeasureError):
+        measure.settling_periods(np.array([0.60, 0.58, 0.56, 0.57]), 0.56, 5e-3)
+    with pytest.raises(MeasureError):
+        measure.settling_periods(np.array([]), 0.56, 5e-3)
+
+
+def test_settled_value_known_and_refused():
+    print("checks: the tail mean is the settled value, and a drifting tail is refused")
+    averages = np.array([0.60, 0.58, 0.561, 0.559, 0.560, 0.561, 0.559])
+    assert measure.settled_value(averages, 5e-3) == pytest.approx(0.560, abs=1e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settled_value(np.array([0.60, 0.59, 0.58, 0.57, 0.56]), 5e-3)
+    with pytest.raises(MeasureError):
+        measure.settled_value(averages[:3], 5e-3)

@@ -30,6 +30,9 @@ def test_doubler_known(simulate):
     assert figures["frequency"] == pytest.approx(1e4, rel=1e-3)
     assert figures["vhigh"] == pytest.approx(0.58, abs=1e-4)
     assert figures["plate_low"] == pytest.approx(-0.11, abs=1e-3)
+    assert figures["nw"] == pytest.approx(0.20, abs=1e-4)
+    assert figures["nw_span"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["ripple"] == pytest.approx(0.012, abs=2e-4)
 
 
 def test_doubler_vin_off_target_fails(simulate):
@@ -55,6 +58,9 @@ def test_startup_known(simulate):
     assert figures["pg_rise"] == pytest.approx(0.42, abs=2e-3)
     assert figures["pg_false"] == 0
     assert figures["top_swing"] == pytest.approx(1.0, abs=0.01)
+    assert figures["nw_early"] == pytest.approx(0.012, abs=1e-4)
+    assert figures["nw_final"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["ratio_final"] == pytest.approx(2.0, abs=1e-3)
 
 
 def test_startup_unsettled_fails(simulate):
@@ -66,6 +72,109 @@ def test_startup_unsettled_fails(simulate):
     code, figures, error = post("startup", folder)
     print(error.strip())
     assert code != 0 and "settled" in error
+
+
+def rerun(folder, deck, old, new):
+    path = folder / deck
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, check=True)
+    return folder
+
+
+@pytest.mark.parametrize("bench", ["doubler", "startup"])
+def test_missing_nw_fails(simulate, bench):
+    print(f"checks: a {bench} run without NW fails")
+    folder = rerun(simulate(f"{bench}_known.spice"), f"{bench}_known.spice", " v(xdut.nw)\n", "\n")
+    code, figures, error = post(bench, folder)
+    print(error.strip())
+    assert code != 0 and "xdut.nw" in error
+
+
+def test_step_known(simulate):
+    print("checks: step figures with 3 overshoots stepping to heavy and none back")
+    code, figures, error = post("step", simulate("step_known.spice"))
+    print(figures)
+    assert code == 0, error
+    assert figures["trough"] == pytest.approx(0.52288, abs=2e-4)
+    assert figures["overshoots"] == 3
+    assert figures["overshoots_to_heavy"] == 3
+    assert figures["overshoots_to_light"] == 0
+    assert figures["ratio_min"] == pytest.approx(0.5602 / 0.34, abs=2e-3)
+    assert figures["vin_light_before"] == pytest.approx(0.34, abs=1e-4)
+    assert figures["vin_heavy"] == pytest.approx(0.30, abs=1e-4)
+    assert figures["vin_light_after"] == pytest.approx(0.34, abs=1e-4)
+    assert figures["vhigh_heavy"] == pytest.approx(0.56, abs=5e-4)
+    assert figures["vhigh_light"] == pytest.approx(0.64, abs=5e-4)
+
+
+def test_step_worst_in_either_order(simulate):
+    print("checks: with the ringing on the step back, overshoots is still 3, and settling is known")
+    code, figures, error = post("step", simulate("step_known.spice", ringheavy=0, ringlight=1))
+    print(figures)
+    assert code == 0, error
+    assert figures["overshoots"] == 3
+    assert figures["overshoots_to_heavy"] == 0
+    assert figures["overshoots_to_light"] == 3
+    assert figures["settle_periods"] == 15
+    assert figures["trough"] == pytest.approx(0.56, abs=1e-4)
+
+
+def test_step_ripple_does_not_count(simulate):
+    print("checks: 25 mV of ripple adds no overshoot")
+    code, figures, error = post("step", simulate("step_known.spice", ringheavy=0, ripple=0.025))
+    print(figures)
+    assert code == 0, error
+    assert figures["overshoots"] == 0
+    assert figures["trough"] == pytest.approx(0.56 - 0.0125, abs=1e-3)
+
+
+def test_step_swapped_direction_fails(simulate):
+    print("checks: a load that steps light, heavy, light, heavy fails")
+    code, figures, error = post("step", simulate("step_known.spice", flip=1))
+    print(error.strip())
+    assert code != 0 and "heavy, light, heavy, light" in error
+
+
+def test_step_vin_off_target_fails(simulate):
+    print("checks: VIN 3 mV from its target at the held photocurrent fails")
+    code, figures, error = post("step", simulate("step_known.spice", vinlevel=0.303))
+    print(error.strip())
+    assert code != 0 and "target" in error
+
+
+def test_step_unsettled_fails(simulate):
+    print("checks: a run that ends while VHIGH still rings fails")
+    folder = rerun(simulate("step_known.spice", ringlight=1), "step_known.spice",
+                   "tran 1u 14m", "tran 1u 11.5m")
+    code, figures, error = post("step", folder)
+    print(error.strip())
+    assert code != 0 and "not settled" in error
+
+
+def test_step_missing_vector_fails(simulate):
+    print("checks: a step run without the load control fails")
+    folder = rerun(simulate("step_known.spice"), "step_known.spice", " v(heavy)\n", "\n")
+    code, figures, error = post("step", folder)
+    print(error.strip())
+    assert code != 0 and "v(heavy)" in error
+
+
+def test_step_garbled_raw_fails(simulate):
+    print("checks: a truncated step raw file fails")
+    folder = simulate("step_known.spice")
+    raw = folder / "step.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    code, figures, error = post("step", folder)
+    print(error.strip())
+    assert code != 0 and "bytes of data" in error
+
+
+def test_step_missing_raw_fails(tmp_path):
+    print("checks: a step run with no raw file fails")
+    code, figures, error = post("step", tmp_path)
+    assert code != 0 and "missing" in error
 
 
 def test_pgood_missing_raw_fails(tmp_path):
