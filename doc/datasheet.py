@@ -193,7 +193,7 @@ def model_points():
             fail(f"{run.relative_to(ROOT)} lacks its header or log")
         where = header.read_text().splitlines()[0].lstrip("* ").strip()
         found = model.figures(log.read_text())
-        needed = ["vin_ref", "v_nl", "r_out", "i_q", "vhigh_error"] + [model.grid_name(v) for v in model.GRID]
+        needed = list(model.PRINTED) + ["vhigh_error", "frequency"] + [model.grid_name(v) for v in model.GRID]
         missing = [name for name in needed if name not in found]
         if missing:
             fail(f"{log.relative_to(ROOT)} lacks {', '.join(missing)}")
@@ -212,9 +212,7 @@ def own_card(points, corners, corner):
            and abs(p["vdd"] - vdd) < 1e-6]
     if not own:
         fail(f"no model run at {corner} and its own VIN {vdd} V")
-    found = own[0]["figures"]
-    return model.card(found["vin_ref"], found["v_nl"], found["r_out"] * 1e6, found["i_q"] * 1e-9,
-                      model.GRID, [found[model.grid_name(v)] for v in model.GRID])
+    return model.card_from_figures(own[0]["figures"], model.GRID)
 
 
 def run_model(card, body):
@@ -252,8 +250,9 @@ def own_vdd(corners):
 
 
 def cards_table(points):
-    lines = ["| Corner | VIN | V_nl | R_out | I_q | f_ring in the IP | ring_lo on sc at 0.25, 0.30, 0.35, 0.40 V |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | VIN | V_nl | R_out | k | I_int | I_0 | beta | Ring with no load | "
+             "ring_lo at full speed at 0.25, 0.30, 0.35, 0.40 V |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     seen = set()
     for point in points:
         if point["vdd"] is None:
@@ -265,7 +264,8 @@ def cards_table(points):
         found = point["figures"]
         grid = ", ".join(fmt(found[model.grid_name(v)], 3) for v in model.GRID)
         lines.append(f"| {point['corner']} | {point['vdd']:.2f} V | {found['v_nl']:.4f} V | "
-                     f"{fmt(found['r_out'], 4)} MOhm | {fmt(found['i_q'], 3)} nA | "
+                     f"{fmt(found['r_out'], 4)} MOhm | {found['k']:.4f} | {fmt(found['i_int'], 3)} nA | "
+                     f"{fmt(found['i_0'], 3)} nA | {fmt(found['beta'], 3)} pC | "
                      f"{fmt(found['frequency'], 4)} Hz | {grid} Hz |")
     return "\n".join(lines)
 

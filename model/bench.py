@@ -1,13 +1,10 @@
 """Teadub model bench"""
 
-import math
 import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -55,40 +52,51 @@ def main():
         text = model.deck(f"* model bench {name}", header, netlist, doubler_bench, ROOT,
                           LEAVES, {"vdd": vdd, "iload": load})
         simulate(work / name, text)
-        return post.doubler_figures(work / name)
+        run = post.doubler_figures(work / name)
+        run["nw"] = model.well_level(work / name)
+        report(f"model: {name} at {run['iout']:.4g} nA, VHIGH {run['vhigh']:.4f} V, "
+               f"NW {run['nw']:.3f} V, {run['frequency']:.4g} Hz")
+        return run
 
     def ring(vin):
         name = f"ring_{vin * 1000:.0f}"
         text = model.deck(f"* model bench {name}", header, netlist, ring_bench, ROOT,
                           LEAVES, {"vdd": vin})
         found = model.figures(simulate(work / name, text))
-        if "frequency" not in found:
-            raise MeasureError(f"{name} printed no frequency")
-        if not found["frequency"] > 0 or not found.get("swing", 0) > 0.9:
-            raise MeasureError(f"ring_lo stopped at VIN {vin} V (swing {found.get('swing')})")
+        for figure in ("frequency", "swing", "nw"):
+            if figure not in found:
+                raise MeasureError(f"{name} printed no {figure}")
+        if not found["frequency"] > 0 or not found["swing"] > 0.9:
+            raise MeasureError(f"ring_lo stopped at VIN {vin} V (swing {found['swing']})")
+        if model.regulates(found["nw"]):
+            raise MeasureError(f"ring_lo was slowed at VIN {vin} V (NW {found['nw']:.3f} V)")
         return found["frequency"]
 
-    # whole IP with no load, at the compared load and with stiff supplies for the ring
+    # whole IP with no load, at the compared load and with VHIGH held for the ring
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         open_circuit = pool.submit(doubler, "no_load", 0)
         compared = pool.submit(doubler, "compared", iload)
         rings = [pool.submit(ring, vin) for vin in model.GRID]
 
-        # loads for the output resistance, scaled by the ring frequency
+        # full-speed loads for the output resistance
         unloaded = open_circuit.result()
-        light_load, heavy_load = model.loads(unloaded["frequency"])
+        if model.regulates(unloaded["nw"]):
+            frequencies = [future.result() for future in rings]
+            light_load, heavy_load = model.regulated_loads(
+                unloaded["ratio"], unloaded["vin"],
+                model.ring_frequency(vdd, model.GRID, frequencies))
+        else:
+            light_load, heavy_load = model.loads(unloaded["frequency"])
         light = pool.submit(doubler, "light", light_load)
         heavy = pool.submit(doubler, "heavy", heavy_load)
         compared, light, heavy = compared.result(), light.result(), heavy.result()
         frequencies = [future.result() for future in rings]
 
-    for name, run in (("light", light), ("heavy", heavy), ("compared", compared)):
-        if run["iout"] <= 0:
-            raise MeasureError(f"the {name} run carried no load current")
-    r_out = model.output_resistance(light["iout"] * 1e-9, light["vhigh"],
-                                    heavy["iout"] * 1e-9, heavy["vhigh"])
-    card = model.card(unloaded["vin"], unloaded["vhigh"], r_out, unloaded["iin"] * 1e-9,
-                      model.GRID, frequencies)
+    if compared["iout"] <= 0:
+        raise MeasureError("the compared run carried no load current")
+    card = model.extract(unloaded, light, heavy, model.GRID, frequencies)
+    regulated = model.regulates(unloaded["nw"])
+    report(f"model: the no-load run {'regulated' if regulated else 'ran at full speed'}")
 
     # the model at the compared load
     text = model.model_deck(OSDI, card, model.OPERATING_POINT.format(
@@ -98,20 +106,18 @@ def main():
         raise MeasureError("the model run printed no operating point")
 
     # extracted card, transistor points and the comparison
-    figures = {
-        "vin_ref": card["vin_ref"],
-        "v_nl": card["v_nl"],
-        "i_q": card["i_q"] * 1e9,
-        "r_out": r_out * 1e-6,
-        "frequency": unloaded["frequency"],
-    }
-    figures["f_ring"] = math.exp(np.interp(vdd, model.GRID, np.log(frequencies)))
+    figures = {name: card[name] / scale for name, scale in model.PRINTED.items()}
+    figures["regulated"] = 1.0 if regulated else 0.0
+    figures["frequency"] = unloaded["frequency"]
+    figures["f_ring"] = model.ring_frequency(vdd, model.GRID, frequencies)
     for vin, frequency in zip(model.GRID, frequencies):
         figures[model.grid_name(vin)] = frequency
+    figures["nw_no_load"] = unloaded["nw"]
     for name, run in (("light", light), ("compared", compared), ("heavy", heavy)):
         figures[f"load_{name}"] = run["iout"]
         figures[f"vhigh_{name}"] = run["vhigh"]
         figures[f"efficiency_{name}"] = run["efficiency"]
+        figures[f"nw_{name}"] = run["nw"]
     figures["vhigh"] = found["vhigh"]
     figures["vhigh_transistor"] = compared["vhigh"]
     figures["vhigh_error"] = model.vhigh_error(found["vhigh"], compared["vhigh"])

@@ -69,7 +69,7 @@ stop when v(done) > 0.5
 tran 10n 100 0 $step_limit
 
 set filetype=binary
-write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(hold) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
+write doubler.raw v(vin) v(vhigh) i(vsense) i(vload) v(xdut.a1) v(xdut.nw) v(hold) v(target) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 .endc
 
 .end

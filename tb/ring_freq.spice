@@ -1,4 +1,4 @@
-* Lower ring in the whole IP, near its operating point
+* Lower ring in the whole IP at full speed
 
 .include ip/teadub_ring_lo.spice
 .include ip/teadub_speed.spice
@@ -10,10 +10,14 @@
 
 .param vdd=0.30
 
-* supplies through 1 kOhm, VHIGH near its no-load level
+* VIN through 1 kOhm
 VINS vin_source 0 {vdd}
 RINS vin_source vin 1k
-VHIS vhigh_source 0 {2 * vdd - 0.03}
+
+* Hold VHIGH at 1.80 VIN, under the lowest k that the light-load mode may
+* regulate to. Nearer 2 VIN the mode would raise NW and slow the ring, and
+* this run must give the full-speed frequency.
+VHIS vhigh_source 0 {1.80 * vdd}
 RHIS vhigh_source vhigh 1k
 
 * whole IP with its PG load
@@ -49,10 +53,12 @@ meas tran stop when v(phase)=0.6 rise=7
 meas tran low min v(xdut.a1) from=start to=stop
 meas tran high max v(xdut.a1) from=start to=stop
 meas tran supply avg v(vin) from=start to=stop
+meas tran well avg v(xdut.nw) from=start to=stop
 let swing = (high - low) / supply
 let frequency = 2 / (stop - start)
 echo "swing = $&swing"
 echo "frequency = $&frequency"
+echo "nw = $&well"
 .endc
 
 .end

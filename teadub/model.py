@@ -1,9 +1,13 @@
 """Averaged-model extraction"""
 
+import math
 import re
 import subprocess
 
-from .rawfile import MeasureError
+import numpy as np
+
+from . import measure
+from .rawfile import MeasureError, read
 
 # VINs at which ring_lo's frequency on sc is taken, an even grid
 GRID = (0.25, 0.30, 0.35, 0.40)
@@ -15,6 +19,21 @@ GRID = (0.25, 0.30, 0.35, 0.40)
 LIGHT_CHARGE = 0.3e-12
 LIGHT_CAP = 1e-9
 HEAVY_FACTOR = 4
+
+# Once the no-load run regulates, those loads would sit in the regulated range
+# at tt. The light load then carries each full-speed period the charge that
+# (2 - k) VIN puts on 20 pF, the most that the full-speed line can lie above
+# k VIN, so VHIGH falls under k VIN. The heavy load is twice that, and no cap
+# applies, since at ff_hot the mode holds up to some tens of nanoamperes.
+REGULATED_CAP = 20e-12
+REGULATED_HEAVY_FACTOR = 2
+
+# NW averages above this in a run whose loop slowed the ring
+NW_ENGAGED = 0.1
+
+# card values as the bench prints them, and their scale to SI units
+PRINTED = {"vin_ref": 1.0, "v_nl": 1.0, "r_out": 1e6, "k": 1.0,
+           "i_int": 1e-9, "i_0": 1e-9, "beta": 1e-12}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
@@ -63,6 +82,40 @@ def loads(frequency):
         raise MeasureError(f"no ring frequency to scale the loads by ({frequency})")
     light = min(LIGHT_CHARGE * frequency, LIGHT_CAP)
     return light, HEAVY_FACTOR * light
+
+
+def regulated_loads(k, vin, frequency):
+    """Light and heavy loads that hold the loop at full speed, for a no-load ratio k."""
+    if not 0 < k < 2:
+        raise MeasureError(f"a regulated no-load ratio of {k} is outside 0 to 2")
+    if not vin > 0 or not frequency > 0:
+        raise MeasureError(f"no VIN or full-speed frequency to size the loads by ({vin}, {frequency})")
+    light = (2 - k) * vin * REGULATED_CAP * frequency
+    return light, REGULATED_HEAVY_FACTOR * light
+
+
+def well_level(folder):
+    """NW's average over a doubler run's hold window, in whole ring periods."""
+    names = ["v(xdut.nw)", "v(hold)", "v(xdut.a1)", "v(target)"]
+    time, vec = read(folder / "doubler.raw", names)
+    held = np.nonzero(vec["v(hold)"] > 0.5)[0]
+    if len(held) == 0:
+        raise MeasureError(f"{folder.name}: the run never reached its hold window")
+    start, stop, _ = measure.whole_periods(
+        time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
+    return measure.average(time, vec["v(xdut.nw)"], start, stop)
+
+
+def regulates(nw):
+    """Whether a run's NW average shows the loop slowing the ring."""
+    if not math.isfinite(nw):
+        raise MeasureError(f"NW's average is not a number ({nw})")
+    return nw > NW_ENGAGED
+
+
+def ring_frequency(vin, grid, frequencies):
+    """Full-speed ring frequency at VIN, log-interpolated on the grid and held at its ends."""
+    return math.exp(np.interp(vin, grid, np.log(frequencies)))
 
 
 def output_resistance(load_a, vhigh_a, load_b, vhigh_b):
@@ -135,20 +188,111 @@ def deck(title, header, netlist, bench, root, dropped, params):
     return "\n".join(lines) + "\n"
 
 
-def card(vin_ref, v_nl, r_out, i_q, grid, frequencies):
-    """Model parameters, in the model's own names."""
+def card(point, grid, frequencies):
+    """Model parameters, in the model's own names, from the point values and the ring grid."""
+    missing = [name for name in PRINTED if name not in point]
+    if missing:
+        raise MeasureError(f"the card lacks {', '.join(missing)}")
     if len(grid) != 4 or len(frequencies) != 4:
         raise MeasureError("the ring-frequency grid needs four points")
     steps = [round(b - a, 6) for a, b in zip(grid, grid[1:])]
     if len(set(steps)) != 1 or steps[0] <= 0:
         raise MeasureError(f"the ring-frequency grid is not even: {grid}")
-    if min(frequencies) <= 0:
+    if not min(frequencies) > 0:
         raise MeasureError(f"the ring stopped at a grid point: {frequencies}")
-    values = {"vin_ref": vin_ref, "v_nl": v_nl, "r_out": r_out, "i_q": i_q,
-              "vin_first": grid[0], "vin_step": steps[0]}
+    values = {name: float(point[name]) for name in PRINTED}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"the card's {', '.join(bad)} is not a number")
+    values.update({"vin_first": grid[0], "vin_step": steps[0]})
     for index, frequency in enumerate(frequencies, 1):
         values[f"f_ring{index}"] = frequency
     return values
+
+
+def card_from_figures(found, grid):
+    """A card from the figures that the model bench printed."""
+    names = list(PRINTED) + [grid_name(vin) for vin in grid]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the model bench printed no {', '.join(missing)}")
+    point = {name: found[name] * scale for name, scale in PRINTED.items()}
+    return card(point, grid, [found[grid_name(vin)] for vin in grid])
+
+
+RUN_FIGURES = ("vin", "vhigh", "iin", "iout", "frequency", "nw")
+
+
+def check_run(name, run):
+    """Refuse a doubler run that lacks a figure or holds one that is not a number."""
+    missing = [figure for figure in RUN_FIGURES if figure not in run]
+    if missing:
+        raise MeasureError(f"the {name} run has no {', '.join(missing)}")
+    bad = [figure for figure in RUN_FIGURES if not math.isfinite(run[figure])]
+    if bad:
+        raise MeasureError(f"the {name} run's {', '.join(bad)} is not a number")
+
+
+def full_speed(name, run):
+    """Refuse a run meant for the full-speed line whose loop slowed the ring."""
+    if regulates(run["nw"]):
+        raise MeasureError(
+            f"the {name} run was regulated (NW {run['nw']:.3f} V, VHIGH {run['vhigh']:.4f} V), "
+            f"so it is no full-speed point")
+    if not run["iout"] > 0:
+        raise MeasureError(f"the {name} run carried no load current")
+
+
+def extract(no_load, light, heavy, grid, frequencies):
+    """The card from the doubler runs (post figures with nw) and the ring grid.
+
+    When the no-load run did not regulate, k is its ratio, the IP's draw
+    scales with the ring frequency alone, and the model is the full-speed line.
+    """
+    for name, run in (("no-load", no_load), ("light", light), ("heavy", heavy)):
+        check_run(name, run)
+    full_speed("light", light)
+    full_speed("heavy", heavy)
+    r_out = output_resistance(light["iout"] * 1e-9, light["vhigh"],
+                              heavy["iout"] * 1e-9, heavy["vhigh"])
+    vin_ref = no_load["vin"]
+    if not vin_ref > 0:
+        raise MeasureError(f"the no-load run's VIN is not positive ({vin_ref})")
+    f_ref = ring_frequency(vin_ref, grid, frequencies)
+    k = no_load["vhigh"] / vin_ref
+    draw = (no_load["iin"] - 2 * no_load["iout"]) * 1e-9
+    if not draw > 0:
+        raise MeasureError(f"the no-load run drew no current ({no_load['iin']} nA)")
+    point = {"vin_ref": vin_ref, "r_out": r_out, "k": k}
+
+    # full-speed no-load run: today's line
+    if not regulates(no_load["nw"]):
+        point.update(v_nl=no_load["vhigh"], i_int=0.0, i_0=0.0, beta=draw / f_ref)
+        return card(point, grid, frequencies)
+
+    # regulated: V_nl from the full-speed line, I_int from the slowed ring
+    v_nl = (light["vhigh"] + light["iout"] * 1e-9 * r_out) * vin_ref / light["vin"]
+    headroom = v_nl - k * vin_ref
+    if not headroom > 0:
+        raise MeasureError(
+            f"the no-load run regulated at {k:.4f} VIN, on or above the full-speed line "
+            f"({v_nl / vin_ref:.4f} VIN)")
+    slowed = no_load["frequency"]
+    if not 0 < slowed < f_ref:
+        raise MeasureError(
+            f"the regulated ring ran at {slowed:.4g} Hz, not below full speed ({f_ref:.4g} Hz)")
+    i_int = headroom * slowed / (r_out * f_ref)
+
+    # draw less twice the output, at the slowed and the full-speed ring
+    full_draw = (light["iin"] - 2 * light["iout"]) * 1e-9
+    beta = (full_draw - draw) / (f_ref - slowed)
+    i_0 = draw - beta * slowed
+    if not beta > 0 or i_0 < 0:
+        raise MeasureError(
+            f"the draw does not fall with the ring ({draw * 1e9:.4g} nA at {slowed:.4g} Hz, "
+            f"{full_draw * 1e9:.4g} nA at {f_ref:.4g} Hz)")
+    point.update(v_nl=v_nl, i_int=i_int, i_0=i_0, beta=beta)
+    return card(point, grid, frequencies)
 
 
 def model_deck(osdi, card, body):

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from teadub import model
@@ -134,39 +135,228 @@ def test_deck_empty_bench_fails():
         model.deck("* run", HEADER, "/c.spice", "", Path("/p"), [], {"vdd": 0.3})
 
 
+GRID = (0.25, 0.30, 0.35, 0.40)
+RINGS = [3600.0, 3300.0, 3000.0, 2850.0]
+POINT = {"vin_ref": 0.30, "v_nl": 0.584, "r_out": 14.5e6, "k": 1.87,
+         "i_int": 0.35e-9, "i_0": 0.46e-9, "beta": 0.38e-12}
+
+
 def test_card_grid():
     print("checks: an even grid of four points, and its refusals")
-    card = model.card(0.3, 0.584, 13.4e6, 1.78e-9, (0.25, 0.30, 0.35, 0.40), [4, 3, 2, 1])
+    card = model.card(POINT, GRID, [4, 3, 2, 1])
     assert card["vin_first"] == 0.25 and card["vin_step"] == pytest.approx(0.05)
-    assert card["f_ring4"] == 1
+    assert card["f_ring4"] == 1 and card["k"] == 1.87 and card["beta"] == 0.38e-12
     with pytest.raises(MeasureError):
-        model.card(0.3, 0.584, 13.4e6, 1.78e-9, (0.25, 0.30, 0.40, 0.45), [4, 3, 2, 1])
+        model.card(POINT, (0.25, 0.30, 0.40, 0.45), [4, 3, 2, 1])
     with pytest.raises(MeasureError):
-        model.card(0.3, 0.584, 13.4e6, 1.78e-9, (0.25, 0.30, 0.35, 0.40), [4, 3, 0, 1])
+        model.card(POINT, GRID, [4, 3, 0, 1])
     with pytest.raises(MeasureError):
-        model.card(0.3, 0.584, 13.4e6, 1.78e-9, (0.25, 0.30, 0.35), [4, 3, 2])
+        model.card(POINT, (0.25, 0.30, 0.35), [4, 3, 2])
+
+
+def test_card_missing_or_garbled_fails():
+    print("checks: a card without k, or with i_int not a number, fails")
+    with pytest.raises(MeasureError, match="k"):
+        model.card({name: value for name, value in POINT.items() if name != "k"}, GRID, RINGS)
+    with pytest.raises(MeasureError, match="i_int"):
+        model.card(dict(POINT, i_int=float("nan")), GRID, RINGS)
+
+
+def test_card_from_printed_figures():
+    print("checks: the bench's printed units (MOhm, nA, pC) back to SI")
+    found = {"vin_ref": 0.30, "v_nl": 0.584, "r_out": 14.5, "k": 1.87, "i_int": 0.35,
+             "i_0": 0.46, "beta": 0.38, "f_ring_250": 3600, "f_ring_300": 3300,
+             "f_ring_350": 3000, "f_ring_400": 2850}
+    card = model.card_from_figures(found, GRID)
+    for name, value in POINT.items():
+        assert card[name] == pytest.approx(value, rel=1e-12), name
+    assert card["f_ring2"] == 3300
+    del found["beta"]
+    with pytest.raises(MeasureError, match="beta"):
+        model.card_from_figures(found, GRID)
+
+
+def test_ring_frequency_between_and_beyond_the_grid():
+    print("checks: log interpolation between grid points, end values held")
+    assert model.ring_frequency(0.30, GRID, RINGS) == pytest.approx(3300.0)
+    assert model.ring_frequency(0.275, GRID, RINGS) == pytest.approx(math.sqrt(3600 * 3300))
+    assert model.ring_frequency(0.20, GRID, RINGS) == pytest.approx(3600.0)
+    assert model.ring_frequency(0.45, GRID, RINGS) == pytest.approx(2850.0)
+
+
+# regulation and the card from the doubler runs
+
+def test_regulates_either_side():
+    print("checks: NW at 2 mV runs at full speed, NW at 0.3 V regulates, NaN fails")
+    assert not model.regulates(0.002)
+    assert not model.regulates(-0.001)
+    assert model.regulates(0.3)
+    with pytest.raises(MeasureError):
+        model.regulates(float("nan"))
+
+
+def test_regulated_loads_known():
+    print("checks: (2 - k) VIN on 20 pF each period, 2.574 nA and twice that at tt")
+    light, heavy = model.regulated_loads(1.87, 0.30, 3300.0)
+    assert light == pytest.approx(2.574e-9, rel=1e-9)
+    assert heavy == pytest.approx(5.148e-9, rel=1e-9)
+    light, _ = model.regulated_loads(1.90, 0.40, 1e5)
+    assert light == pytest.approx(80e-9, rel=1e-9)
+    for k, vin, frequency in ((2.1, 0.3, 3300.0), (0.0, 0.3, 3300.0), (1.87, 0.3, 0.0)):
+        with pytest.raises(MeasureError):
+            model.regulated_loads(k, vin, frequency)
+
+
+RHO = POINT["r_out"] * 3300.0
+SLOWED = POINT["i_int"] * RHO / (POINT["v_nl"] - POINT["k"] * 0.30)
+
+
+def full_speed_run(iout_na):
+    """A full-speed doubler run at tt, 0.30 V, on the card's own line."""
+    vhigh = POINT["v_nl"] - iout_na * 1e-9 * POINT["r_out"]
+    draw = POINT["i_0"] + POINT["beta"] * 3300.0
+    return {"vin": 0.30, "vhigh": vhigh, "ratio": vhigh / 0.30, "iout": iout_na,
+            "iin": 2 * iout_na + draw * 1e9, "frequency": 3300.0, "nw": 0.002}
+
+
+def regulated_runs():
+    """No-load, light and heavy runs made from the card POINT, the no-load one regulated."""
+    vhigh = POINT["k"] * 0.30
+    no_load = {"vin": 0.30, "vhigh": vhigh, "ratio": POINT["k"], "iout": 0.0,
+               "iin": (POINT["i_0"] + POINT["beta"] * SLOWED) * 1e9, "frequency": SLOWED,
+               "nw": 0.45}
+    return no_load, full_speed_run(2.6), full_speed_run(5.2)
+
+
+def test_extract_regulated_known():
+    print(f"checks: k, I_int, I_0, beta and V_nl back from runs made with them "
+          f"(ring slowed to {SLOWED:.1f} Hz)")
+    card = model.extract(*regulated_runs(), GRID, RINGS)
+    for name, value in POINT.items():
+        assert card[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_extract_regulated_light_and_heavy_in_either_order():
+    print("checks: the card is the same with the full-speed runs swapped")
+    no_load, light, heavy = regulated_runs()
+    card = model.extract(no_load, heavy, light, GRID, RINGS)
+    for name, value in POINT.items():
+        assert card[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_extract_unregulated_is_the_full_speed_line():
+    print("checks: no regulation, k the no-load ratio, I_0 and I_int 0, beta = I_q / f")
+    no_load = {"vin": 0.30, "vhigh": 0.584, "ratio": 0.584 / 0.30, "iout": 0.0,
+               "iin": 1.83, "frequency": 3310.0, "nw": 0.001}
+    card = model.extract(no_load, full_speed_run(1.0), full_speed_run(4.0), GRID, RINGS)
+    assert card["k"] == pytest.approx(0.584 / 0.30, rel=1e-12)
+    assert card["v_nl"] == 0.584
+    assert card["r_out"] == pytest.approx(14.5e6, rel=1e-9)
+    assert card["i_int"] == 0 and card["i_0"] == 0
+    assert card["beta"] == pytest.approx(1.83e-9 / 3300.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("slowed", ["light", "heavy"])
+def test_extract_regulated_full_speed_point_fails(slowed):
+    print(f"checks: a {slowed} run with NW at 0.3 V is refused as a full-speed point")
+    runs = dict(zip(("no_load", "light", "heavy"), regulated_runs()))
+    runs[slowed]["nw"] = 0.3
+    with pytest.raises(MeasureError, match="regulated"):
+        model.extract(runs["no_load"], runs["light"], runs["heavy"], GRID, RINGS)
+
+
+def test_extract_ratio_above_the_line_fails():
+    print("checks: regulated at 1.96 VIN, above the 1.947 full-speed line, fails")
+    no_load, light, heavy = regulated_runs()
+    no_load["vhigh"] = 1.96 * 0.30
+    with pytest.raises(MeasureError, match="full-speed line"):
+        model.extract(no_load, light, heavy, GRID, RINGS)
+
+
+def test_extract_ring_not_slowed_fails():
+    print("checks: a regulated run at 3400 Hz, above full speed, fails")
+    no_load, light, heavy = regulated_runs()
+    no_load["frequency"] = 3400.0
+    with pytest.raises(MeasureError, match="full speed"):
+        model.extract(no_load, light, heavy, GRID, RINGS)
+
+
+def test_extract_draw_rising_as_the_ring_slows_fails():
+    print("checks: a regulated draw above the full-speed one (beta below 0) fails")
+    no_load, light, heavy = regulated_runs()
+    no_load["iin"] = 3.0
+    with pytest.raises(MeasureError, match="draw"):
+        model.extract(no_load, light, heavy, GRID, RINGS)
+
+
+@pytest.mark.parametrize("figure", ["nw", "iin", "vhigh"])
+def test_extract_missing_or_garbled_figure_fails(figure):
+    print(f"checks: a run without {figure}, or with it not a number, fails")
+    no_load, light, heavy = regulated_runs()
+    del light[figure]
+    with pytest.raises(MeasureError, match=figure):
+        model.extract(no_load, light, heavy, GRID, RINGS)
+    no_load, light, heavy = regulated_runs()
+    no_load[figure] = float("nan")
+    with pytest.raises(MeasureError, match=figure):
+        model.extract(no_load, light, heavy, GRID, RINGS)
+
+
+# NW from the doubler's raw file
+
+def test_well_level_known(simulate):
+    print("checks: NW averaged over the hold's whole periods only, 0.300 V")
+    folder = simulate("doubler_well.spice")
+    assert model.well_level(folder) == pytest.approx(0.300, abs=1e-3)
+
+
+def test_well_level_without_nw_fails(tmp_path):
+    print("checks: a raw file without v(xdut.nw) fails")
+    text = (ROOT / "tests" / "cases" / "doubler_well.spice").read_text()
+    (tmp_path / "deck.spice").write_text(text.replace(" v(xdut.nw)", ""))
+    subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, timeout=120)
+    assert (tmp_path / "doubler.raw").is_file()
+    with pytest.raises(MeasureError, match="xdut.nw"):
+        model.well_level(tmp_path)
+
+
+def test_well_level_truncated_fails(simulate):
+    print("checks: a truncated raw file fails")
+    folder = simulate("doubler_well.spice")
+    raw = folder / "doubler.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    with pytest.raises(MeasureError):
+        model.well_level(folder)
 
 
 # Verilog-A model against its own equations
 
-CARD = {"vin_ref": 0.30, "v_nl": 0.58, "r_out": 15e6, "i_q": 2e-9,
-        "vin_first": 0.25, "vin_step": 0.05,
-        "f_ring1": 4000.0, "f_ring2": 3000.0, "f_ring3": 2000.0, "f_ring4": 1000.0}
+CARD = model.card(POINT, GRID, RINGS)
+
+# a card from a run that never regulated: k the no-load ratio, printed to 6 digits
+CARD_FULL_SPEED = model.card(dict(POINT, k=1.94666, i_int=0.0, i_0=0.0, beta=1.83e-9 / 3300.0),
+                             GRID, RINGS)
 
 
-def expected(vin, iload):
+def expected(card, vin, iload):
     """VHIGH and input current from the model's equations, written out here."""
-    grid = [0.25, 0.30, 0.35, 0.40]
-    logs = [math.log(CARD[f"f_ring{k}"]) for k in range(1, 5)]
+    logs = [math.log(card[f"f_ring{index}"]) for index in range(1, 5)]
 
     def frequency(v):
-        position = min(max((v - grid[0]) / 0.05, 0.0), 3.0)
+        position = min(max((v - GRID[0]) / 0.05, 0.0), 3.0)
         index = min(int(position), 2)
         return math.exp(logs[index] + (position - index) * (logs[index + 1] - logs[index]))
 
-    ratio = frequency(0.30) / frequency(vin)
-    vhigh = CARD["v_nl"] * vin / 0.30 - iload * CARD["r_out"] * ratio
-    iin = 2 * iload + CARD["i_q"] * vin / 0.30 / ratio
+    f_max = frequency(vin)
+    rho = card["r_out"] * frequency(card["vin_ref"])
+    v_open = card["v_nl"] * vin / card["vin_ref"]
+    vhigh = v_open - iload * rho / f_max
+    ring = f_max
+    if card["k"] * card["vin_ref"] < 0.9999 * card["v_nl"] and vin > 0:
+        vhigh = min(vhigh, card["k"] * vin - iload * 1e3)
+        needed = max(iload + card["i_int"], 0.0) * rho / (v_open - card["k"] * vin)
+        ring = min(f_max, needed)
+    iin = 2 * iload + (card["i_0"] + card["beta"] * ring) * vin / card["vin_ref"]
     return vhigh, iin
 
 
@@ -183,20 +373,71 @@ def compiled(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("vin,iload", [(0.30, 2e-9), (0.25, 0.1e-9), (0.325, 4e-9),
-                                       (0.40, 1e-9), (0.45, 1e-9)])
-def test_model_equations(compiled, vin, iload):
-    print(f"checks: model VHIGH and input current at VIN {vin} V, {iload} A")
-    deck = model.model_deck(compiled / "teadub.osdi", CARD,
+def operating_point(compiled, card, vin, iload):
+    deck = model.model_deck(compiled / "teadub.osdi", card,
                             model.OPERATING_POINT.format(vin=vin, iload=iload))
     (compiled / "check.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=compiled,
                             capture_output=True, text=True, timeout=60)
     found = model.figures(result.stdout)
-    vhigh, iin = expected(vin, iload)
+    if "vhigh" not in found or "iin" not in found:
+        pytest.fail(f"the model run printed no operating point:\n{result.stdout}\n{result.stderr}")
+    return found
+
+
+@pytest.mark.parametrize("vin,iload", [(0.30, 0.0), (0.30, 0.1e-9), (0.30, 1.3e-9), (0.30, 2e-9),
+                                       (0.30, 4e-9), (0.25, 0.1e-9), (0.325, 4e-9),
+                                       (0.40, 1e-9), (0.45, 1e-9), (0.0, 0.0)])
+def test_model_equations(compiled, vin, iload):
+    print(f"checks: model VHIGH and input current at VIN {vin} V, {iload} A")
+    found = operating_point(compiled, CARD, vin, iload)
+    vhigh, iin = expected(CARD, vin, iload)
     print(found, vhigh, iin)
     assert found["vhigh"] == pytest.approx(vhigh, abs=1e-6)
-    assert found["iin"] == pytest.approx(iin, rel=1e-6)
+    assert found["iin"] == pytest.approx(iin, rel=2e-5, abs=1e-15)
+
+
+def test_model_regulated_at_light_load(compiled):
+    print("checks: 0.561 V (1.87 VIN) at 0.1 nA, the ring slowed to 936 Hz for 0.45 nA")
+    found = operating_point(compiled, CARD, 0.30, 0.1e-9)
+    ring = 0.45e-9 * RHO / 0.023
+    assert found["vhigh"] == pytest.approx(0.561, abs=1e-6)
+    assert found["iin"] == pytest.approx(0.2e-9 + 0.46e-9 + 0.38e-12 * ring, rel=2e-5)
+    assert found["iin"] == pytest.approx(1.0158e-9, rel=1e-4)
+
+
+def test_model_full_speed_at_heavy_load(compiled):
+    print("checks: 0.526 V (0.584 V less 4 nA on 14.5 MOhm) and 9.714 nA in at 4 nA")
+    found = operating_point(compiled, CARD, 0.30, 4e-9)
+    assert found["vhigh"] == pytest.approx(0.526, abs=1e-6)
+    assert found["iin"] == pytest.approx(9.714e-9, rel=2e-5)
+
+
+def test_model_without_the_mode_is_the_full_speed_line(compiled):
+    print("checks: a card with k at the no-load ratio gives 0.584 V and 1.83 nA with no load")
+    found = operating_point(compiled, CARD_FULL_SPEED, 0.30, 0.0)
+    assert found["vhigh"] == pytest.approx(0.584, abs=1e-6)
+    assert found["iin"] == pytest.approx(1.83e-9, rel=2e-5)
+    found = operating_point(compiled, CARD_FULL_SPEED, 0.25, 1e-9)
+    vhigh, iin = expected(CARD_FULL_SPEED, 0.25, 1e-9)
+    assert found["vhigh"] == pytest.approx(vhigh, abs=1e-6)
+    assert found["iin"] == pytest.approx(iin, rel=2e-5)
+
+
+def test_model_load_sweep_across_the_knee(compiled):
+    print("checks: a DC sweep from 0 to 6 nA converges on the equations at every point")
+    print("       (reltol 1e-6, since the default 1e-3 stops up to 0.2 mV short at the knee)")
+    body = "\n".join(["vsupply vin 0 0.3", "nmodel vin vhigh 0 card", "iload vhigh 0 0",
+                      ".options reltol=1e-6", ".control", "set num_threads=1", "dc iload 0 6e-9 0.05e-9",
+                      "let iin = -i(vsupply)", "wrdata sweep.txt v(vhigh) iin", ".endc"])
+    (compiled / "sweep.sp").write_text(model.model_deck(compiled / "teadub.osdi", CARD, body))
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=compiled, capture_output=True, timeout=60)
+    table = np.loadtxt(compiled / "sweep.txt")
+    assert len(table) == 121
+    for load, vhigh, iin in zip(table[:, 0], table[:, 1], table[:, 3]):
+        want_vhigh, want_iin = expected(CARD, 0.30, load)
+        assert vhigh == pytest.approx(want_vhigh, abs=1e-6), load
+        assert iin == pytest.approx(want_iin, rel=1e-5), load
 
 
 def test_bench_fails_on_a_failed_simulation(tmp_path):

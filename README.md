@@ -154,11 +154,11 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
 | ring_lo | `tb/ring_lo.spice` | swing, frequency; every phase from 0 V |
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
-| model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, i_q, f_ring and its grid), the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
+| model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, k, i_int, i_0, beta and the ring grid), regulated, NW in each doubler run, the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
 Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
-The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two loads that carry 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA), and ring_lo on sc through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V, three ngspice runs at a time, on the netlists that signoff hands it. It then runs the model at the row's load and compares.
+The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the full-speed loads carry (2 - k) VIN on 20 pF and twice that per full-speed ring period, and otherwise 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 

@@ -52,9 +52,13 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The model's card comes from four runs of the whole IP (no load, the compared load and two loads for R_out) and four runs of ring_lo on sc. The first cut took ring_lo's frequency from the ring_lo bench, which starts from rest and caps the step at a 2000th of a period, so each of those runs cost as much as a doubler run (about 30 s at tt and 2 minutes at ss_cold under load, `signoff sim` model). `tb/ring_freq.spice` starts the ring broken open and runs six periods at a 400th of a period.
 - R_out taken between loads of 0.5 and 2 times the compared load collapses at ss_cold, 0.25 V: 0.2 nA pulls VHIGH to 0.155 V, below VIN (`signoff sim` doubler at ss_cold with `--at iload`). The loads carry a fixed charge per ring period instead (0.3 pC and 1.2 pC, capped at 1 nA and 4 nA), which droops VHIGH by about 15 mV and 60 mV at every corner.
 - At ss_cold the model is a line extrapolated from 16 pA and 62 pA to the compared 0.1 nA, and VHIGH bends above the line there: at 0.30 V the model reads 0.462 V against 0.477 V, an error of 3.1% (`signoff sim` model at ss_cold, extracted blocks). The light-load row over corners and VIN (model_light) is printed for the datasheet and gates nothing. The specification's model_vhigh at tt, 300 mV, 2 nA reads 0.45%.
-- The model's input current is twice the output current plus I_q(VIN). At ss_cold, 0.40 V, part of I_q is VHIGH's own parasitic load, which falls as the load pulls VHIGH down, so the model's efficiency at 0.1 nA is 41.5% against 58.5% for the transistors (same run). At tt and ff_hot the two agree within 1.5 points.
+- Before the light-load mode, the model's input current was twice the output current plus I_q(VIN), which a card without regulation still gives (I_0 = 0, beta f_max = I_q). At ss_cold, 0.40 V, part of I_q is VHIGH's own parasitic load, which falls as the load pulls VHIGH down, so the model's efficiency at 0.1 nA is 41.5% against 58.5% for the transistors (same run). At tt and ff_hot the two agree within 1.5 points.
 - The planted fault small_flying_caps was first expected to leave model_vhigh met, since the card comes from the same faulty circuit. Its run (the fault check of `signoff run`) read 11.96%: with a quarter of C_fly the pump's output bends under load (0.502 V at 0.98 nA, 0.450 V at 2 nA, 0.279 V at 3.9 nA), so the line through the outer runs misses the middle one. The fault is entered against model_vhigh as well as vhigh_2n.
 - R_out scales with 1/f_ring alone, but the switches also lose drive at lower VIN: at tt, R_out is 14.5 MOhm at 0.30 V and 24.2 MOhm at 0.25 V, where the ring runs only 8% faster (`signoff sim` model at tt). The datasheet's curves use each corner's card at its own VIN and show the transistor points at the other VIN beside them.
+- With the light-load mode the model's output is the lower of the full-speed line V_nl - I R_out(f_max) and k VIN, taken as a plain min of the two output currents, and ngspice converges on it (operating points and a DC sweep across the knee in `tests/test_model.py`). At ngspice's default reltol of 1e-3 a sweep point just past the knee can stop up to 0.2 mV short, on the regulated side. While regulating, the output sits behind 1 kOhm, so that a voltage source on VHIGH leaves the matrix regular.
+- The model equations leave a band about I_int wide below the knee, where VHIGH is still k VIN but the ring already runs at f_max, because I_int is fitted at the regulated no-load point alone.
+- A card from a run that never regulated has k at the no-load ratio. The model switches the mode off unless k is under v_nl / vin_ref by more than a part in 10^4, because the printed card values otherwise leave a window of a few picoamperes in which the model ring stops.
+- In the schematic run with the first cut of teadub_speed (NW held at VSS), nothing regulated: NW stayed within 20 uV of VSS in every doubler run at tt, so k was the no-load ratio and the card reduced to the full-speed line (`signoff sim` model at tt with `--schematic`).
 
 ## Macro
 
