@@ -60,6 +60,21 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - A card from a run that never regulated has k at the no-load ratio. The model switches the mode off unless k is under v_nl / vin_ref by more than a part in 10^4, because the printed card values otherwise leave a window of a few picoamperes in which the model ring stops.
 - In the schematic run with the first cut of teadub_speed (NW held at VSS), nothing regulated: NW stayed within 20 uV of VSS in every doubler run at tt, so k was the no-load ratio and the card reduced to the full-speed line (`signoff sim` model at tt with `--schematic`).
 
+## Light-load control (teadub_speed)
+
+teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS leakage elements from VHIGH to VSS, each in its own n-well tied to its source, taps VHIGH at 8/15, so the division holds by symmetry at every corner, and two MIM capacitors in about the same ratio keep the tap on VHIGH between transfers. A transconductor (a PMOS pair from a zero-VGS tail on VHIGH, NMOS diodes, mirrors to NW) moves NW by a few picoamperes either way and averages VHIGH's ripple. A comparator on the same inputs, with its trip point a few millivolts under the transconductor's, discharges NW through a three-device NMOS stack when VHIGH falls under k VIN, and a PMOS from VIN, gated by VHIGH, holds that switch on while VHIGH is under VIN at start-up. Figures below are `signoff sim` doubler runs on the schematic at tt, 0.30 V, 0.1 nA unless stated.
+
+- The first cut had 2 um input devices. The tap read 0.251 V against 0.313 V for 8/15 of VHIGH, because the input devices' gate leakage (about 0.08 pA per um of width with the drain 0.25 V under the gate, kit model, scratch operating point) was a third of the divider's current. The input devices are 0.15 to 0.18 um wide and the divider elements 1 um wide at L = 0.5 um (about 3 pA), which leaves the tap within 2 mV.
+- With 2 pA in the transconductor's output, NW climbed 5 mV/ms from its operating point and the run ended unregulated (k 1.944). Output mirrors of three times the branch current regulated at k 1.889 (an NW step test put 90 fF on NW, a ramp of 50 V/s on it taking 4.5 pA).
+- NMOS diodes of 0.15 um at L = 0.13 um sit at the leakage floor at 1 pA (VGS about 20 mV), so a mirror of three times gave six to fifteen times. Each diode and mirror output is a series pair, and the PMOS mirror runs at L = 2 um.
+- At 2 nA, NW rose to 0.23 V and VHIGH fell to 0.520 V with the ring at 1.78 kHz: the forward-biased XPF sources inject into NW while it is under them, which the transconductor's few picoamperes do not hold, and the comparator's offset (a 1.5 times wider VIN input and the mirror gain) put its trip point 22 mV under VIN at the tap. Equal inputs, then a tap input 1.2 times wider, moved the trip point to a few millivolts: 0.554 V at 2 nA with NW at 0.10 V, 72.9% efficiency.
+- An asymmetric transconductor (a VIN input 6.7 times wider and a sink mirror 6.7 times stronger) held NW down at 2 nA (0.560 V) but regulated 11 mV off at the tap (k 1.955), because the floors of the small mirrors set the ratio. It was not kept.
+- Hysteresis on the comparator (a device that takes part of its VIN branch while the output is high) left the output partly high inside the band, so the switch leaked and VIN left its window in the doubler bench. It was not kept.
+- Kept (`d86e234` with later sizes): k 1.876 at 0.30 V, 1.895 at 0.25 V, 1.887 at 0.40 V; no load 0.713 nA at 770 Hz; 0.1 nA 0.922 nA, 20.4%, ripple 17.8 mV, NW span 30 mV; 2 nA 0.554 V. At ss_cold the ratio is 1.596 and 1.660 with NW at VSS. At ff_hot, 0.40 V the ratio is 1.926 with 35.7 nA in, because the output sink's own leakage at 70 C holds NW near 0.33 V against the transconductor (a third device in the sink stack took it from 1.934 and 40.0 nA).
+- Its own bench (`tb/speed.spice`, ring_lo's wells as the load) gives the decision level 1.869 at tt and 1.906 at ff_hot, a draw from VHIGH of 17.4 pA at 1.87 VIN (tt), 0.47 pA at 1.56 VIN (ss_cold) and 753 pA (ff_hot). At ss_cold NW does not reach half of VHIGH within the ramp, which is where it must stay low.
+- Start-up at tt, 0.25 V, 0.1 nA settles at VIN 0.170 V and VHIGH 0.245 V (ratio 1.44). The held photocurrent (1.10 nA) is the regulated point's draw, while the ring at full speed, which every start-up passes through, draws about 1.46 nA there, so VIN sags until the full-speed draw matches the light, and at 0.17 V the full-speed ratio stays under k, so the loop never slows the ring (`signoff sim` startup, tt, schematic). The start-up rows on t90 and the locked startup_engaged (at most 1.90) pass on this state. It is kept as the row mode_startup_k and listed.
+- The clocked alternative of the plan (a dynamic comparator fired on the bottom-plate edges) was not built or simulated.
+
 ## Macro
 
 - The macro's flat extraction first named none of the phases and plates, because the five stages of every block are alike and netgen matched them only up to a rotation (28 symmetries), so the benches' probes on A1 and T1 to T5 had no net. The top cell labels each phase and plate on its top-level wire, and the LEF script drops those inner labels from the pins.
