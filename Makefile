@@ -58,7 +58,7 @@ build/model/teadub.osdi: model/teadub.va
 	openvaf $< -o $@
 
 # drawn blocks from the kit's PCells
-DRAWN := teadub_ring_lo teadub_ring_hi teadub_sc teadub_pgood teadub
+DRAWN := teadub_ring_lo teadub_speed teadub_ring_hi teadub_sc teadub_pgood teadub
 layout: venv
 	$(PY) layout/core.py $(DRAWN)
 

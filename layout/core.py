@@ -120,6 +120,10 @@ LO_PITCH = 4.0
 STAGES = 5
 LO_LINK = 14.56
 
+# centre lines of the VSS strap and the NW rail in the bottom rail's band
+LO_VSS_STRAP = -1.07
+LO_NW_RAIL = -0.45
+
 
 def link_pad(cell, x):
     """Via1 on the link line with its Metal2 landing."""
@@ -199,6 +203,17 @@ def ring_lo_stage():
     place(cell, device("ptap1", w="1u", l="1u"), 2.65, -1.25)
     place(cell, device("ptap1", w="0.7u", l="0.7u"), 1.6, 13.18)
     place(cell, device("ntap1", w="1u", l="1u"), 1.6, 18.83)
+
+    # The PF well tie sits in the VSS rail's band, so the Metal1 rail stops
+    # short of it on both sides. VSS crosses it on a Metal2 strap along the
+    # band's lower edge, and the tie rises to the NW rail on Metal3.
+    rect(cell, "Metal1", 0.0, -1.25, 0.45, -0.25)
+    rect(cell, "Metal1", 1.9, -1.25, LO_PITCH, -0.25)
+    for x in (0.225, 2.04):
+        cut(cell, "Via1", x, LO_VSS_STRAP)
+    cut(cell, "Via1", 1.17, LO_NW_RAIL)
+    box(cell, "Metal2", 1.17, LO_NW_RAIL, 0.4, 0.4)
+    cut(cell, "Via2", 1.17, LO_NW_RAIL)
     return cell
 
 
@@ -212,10 +227,12 @@ def draw_ring_lo():
         place(top, stage, k * LO_PITCH, 0)
 
     # Draw the rails and the shared PI well
-    rect(top, "Metal1", 0, -1.25, width, -0.25)
+    rect(top, "Metal2", 0, LO_VSS_STRAP - 0.15, width, LO_VSS_STRAP + 0.15)
+    rect(top, "Metal3", 0, LO_NW_RAIL - 0.2, width, LO_NW_RAIL + 0.2)
     rect(top, "Metal1", 0, 18.83, width, 19.83)
     rect(top, "NWell", 0, 14.9, width, 20.07)
-    port(top, "Metal1", "VSS", 0.5, -0.75)
+    port(top, "Metal2", "VSS", 0.5, LO_VSS_STRAP)
+    port(top, "Metal3", "NW", 0.5, LO_NW_RAIL)
     port(top, "Metal1", "VIN", 0.5, 19.33)
 
     # Link each stage to the gates of the next
@@ -230,6 +247,50 @@ def draw_ring_lo():
         cut(top, "Via2", x, LO_LINK)
         rect(top, "Metal3", x - 0.145, LO_LINK - 0.145, x + 0.145, 19.48)
     rect(top, "Metal3", 0, 19.18, width, 19.48)
+    return top
+
+
+# light-load speed control
+
+# The block keeps ring_lo's rail heights, so that ring_lo's VSS and VIN rails
+# run straight on into it. Its area (x0, y0, x1, y1) spans those rails and is
+# kept free in the macro. The first cut, the discharge switch XSW, sits in the
+# lower left corner between the VSS rail and NW.
+SPEED_AREA = (0.0, -1.3, 25.0, 19.83)
+SPEED_NW_Y = 0.85
+SPEED_VHIGH_X = 4.0
+
+
+def draw_speed():
+    top = gdstk.Cell("teadub_speed")
+
+    # place XSW over the substrate tie under the VSS rail
+    place(top, device("ptap1", w="1u", l="1u"), 0.3, -1.25)
+    switch_x = 1.5
+    place(top, device("nmos", w="1u", l="0.13u", ng=1), switch_x, SPEED_NW_Y - 0.5)
+    rect(top, "Metal1", 0, -1.25, 3.0, -0.25)
+    rect(top, "Metal1", switch_x + 0.07, -0.25, switch_x + 0.23, SPEED_NW_Y)
+    port(top, "Metal1", "VSS", 0.5, -0.75)
+
+    # take the drain out left to NW
+    drain_x = switch_x + 0.66
+    rect(top, "Metal1", drain_x - 0.105, SPEED_NW_Y - 0.145, drain_x + 0.105, SPEED_NW_Y + 0.145)
+    cut(top, "Via1", drain_x, SPEED_NW_Y)
+    rect(top, "Metal2", 0, SPEED_NW_Y - 0.15, drain_x + 0.15, SPEED_NW_Y + 0.15)
+    port(top, "Metal2", "NW", 0.2, SPEED_NW_Y)
+
+    # contact the gate above and run it up to the VIN rail
+    gate_x, gate_y = switch_x + 0.405, SPEED_NW_Y + 1.05
+    rect(top, "GatPoly", gate_x - 0.065, SPEED_NW_Y + 0.6, gate_x + 0.065, gate_y)
+    gate_contact(top, gate_x, gate_y, gate_y + 0.3)
+    rect(top, "Metal2", gate_x - 0.15, gate_y + 0.15, gate_x + 0.15, 19.48)
+    cut(top, "Via1", gate_x, 19.33)
+    rect(top, "Metal1", 0, 18.83, 3.0, 19.83)
+    port(top, "Metal1", "VIN", 0.5, 19.33)
+
+    # VHIGH has no device yet: a pad where the macro's riser lands
+    box(top, "Metal3", SPEED_VHIGH_X, 19.33, 0.6, 0.6)
+    port(top, "Metal3", "VHIGH", SPEED_VHIGH_X, 19.33)
     return top
 
 
@@ -673,6 +734,10 @@ HI_GAP = [HI_X + 34.17 + m * HI_PITCH for m in range(4)]
 LO_VIN_X, LO_VSS_X = 163.2, 165.2
 VHIGH_PIN_X = 292.5
 
+# teadub_speed sits right of ring_lo's rail risers, in the band down to the
+# bottom edge
+SPEED_X = 167.0
+
 # pgood sits over C_store in the array's free corner, its PG port on the edge
 PG_X, PG_Y = 297.4, 50.0
 
@@ -759,18 +824,48 @@ def wire_supplies(top, left, bottom):
     port(top, "Metal3", "VIN", left + 0.1, VIN_Y)
 
 
+def wire_speed(top):
+    """NW from ring_lo to teadub_speed, and the speed block's supplies."""
+
+    # take NW off ring_lo's rail onto Metal2, clear of the riser's VSS vias
+    x, y = LO_X + 21.45, LO_Y + LO_NW_RAIL
+    row(top, "Metal3", y, LO_X + 19.5, x + 0.2, width=0.4)
+    cut(top, "Via2", x, y)
+    column(top, "Metal2", x, y - 0.15, LO_Y + SPEED_NW_Y + 0.15)
+    row(top, "Metal2", LO_Y + SPEED_NW_Y, x - 0.15, SPEED_X + 0.5)
+    port(top, "Metal2", "NW", x + 1.0, LO_Y + SPEED_NW_Y)
+
+    # run ring_lo's VSS and VIN rails on into the block
+    for y in (LO_Y - 0.75, LO_Y + 19.33):
+        rect(top, "Metal1", LO_VIN_X, y - 0.5, SPEED_X + 0.5, y + 0.5)
+
+    # drop VHIGH from sc's rail onto the block's pad
+    x = SPEED_X + SPEED_VHIGH_X
+    stack(top, x, VHIGH_Y, 1, 3)
+    column(top, "Metal3", x, VHIGH_Y, LO_Y + 19.33)
+
+
 def draw_teadub():
     top = gdstk.Cell("teadub")
     sc, ring_lo, ring_hi = draw_sc(), draw_ring_lo(), draw_ring_hi()
     place(top, sc, 0, 0)
     place(top, ring_lo, LO_X, LO_Y)
     place(top, ring_hi, HI_X, HI_Y)
+    speed = draw_speed()
+    place(top, speed, SPEED_X, LO_Y)
     (left, bottom), _ = top.bounding_box()
     _, (right, height) = sc.bounding_box()
 
     wire_phases(top)
     wire_plates(top)
     wire_supplies(top, left, bottom)
+    wire_speed(top)
+
+    # keep the speed block inside its area
+    (x0, y0), (x1, y1) = speed.bounding_box()
+    area_x0, area_y0, area_x1, area_y1 = SPEED_AREA
+    if x0 < area_x0 or y0 < area_y0 or x1 > area_x1 or y1 > area_y1:
+        raise SystemExit("core: teadub_speed outgrows its area right of ring_lo")
 
     # bring VHIGH from sc's rail to the top edge
     stack(top, VHIGH_PIN_X, VHIGH_Y, 1, 3)
@@ -1075,6 +1170,7 @@ def draw_pgood():
 
 BLOCKS = {
     "teadub_ring_lo": draw_ring_lo,
+    "teadub_speed": draw_speed,
     "teadub_ring_hi": draw_ring_hi,
     "teadub_sc": draw_sc,
     "teadub_pgood": draw_pgood,

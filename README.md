@@ -70,11 +70,11 @@ Open rows, with their reasons, would be listed in `signoff/pending`, which CI pr
 
 ## Layout
 
-`layout/core.py` draws the four blocks from the kit's PCells with gdstk and assembles them into one macro, cell `teadub` (`make layout`, into `build/gds/`). The kit's PCells are made one at a time in KLayout's own Python (`$PYTHON_EXE`) by `layout/pcells.py`. Every block and the macro pass the kit's KLayout DRC with zero errors and Magic/netgen LVS in their own configurations, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on each.
+`layout/core.py` draws the four blocks and the light-load speed control `teadub_speed` from the kit's PCells with gdstk and assembles them into one macro, cell `teadub` (`make layout`, into `build/gds/`). The kit's PCells are made one at a time in KLayout's own Python (`$PYTHON_EXE`) by `layout/pcells.py`. Every block and the macro pass the kit's KLayout DRC with zero errors and Magic/netgen LVS in their own configurations, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on each.
 
 ![teadub](doc/img/teadub.png)
 
-The macro is 357.2 x 98.5 um (35,181 um2, `signoff run signoff/teadub_macro.toml`, LVS figure). sc's capacitor array fills the top, with its switch row and the bottom-plate driver cluster along its lower edge. ring_lo sits under the driver cluster, so each phase runs a few micrometres of Metal2 up to the drivers' gate drops, and ring_hi sits to its left, each of its top plates rising on one Metal2 wire to its rail in sc. pgood sits over C_store. The area is over the 0.033 mm2 budget by 6.6%, because ring_lo (21.6 um tall) has no other place than under the driver cluster (`doc/notes.md`).
+The macro is 357.2 x 98.5 um (35,181 um2, `signoff run signoff/teadub_macro.toml`, LVS figure). sc's capacitor array fills the top, with its switch row and the bottom-plate driver cluster along its lower edge. ring_lo sits under the driver cluster, so each phase runs a few micrometres of Metal2 up to the drivers' gate drops, and ring_hi sits to its left, each of its top plates rising on one Metal2 wire to its rail in sc. pgood sits over C_store. teadub_speed sits right of ring_lo's rail risers, in an area of 25 x 21.1 um that is kept free for the final speed control, and takes ring_lo's VSS and VIN rails straight on and VHIGH from sc's rail. Its first cut is the discharge switch XSW alone (4.3 x 21.1 um). The area is over the 0.033 mm2 budget by 6.6%, because ring_lo (21.6 um tall) has no other place than under the driver cluster (`doc/notes.md`).
 
 | Pin | Metal | Position (um, from the macro's lower left corner) | Edge |
 |---|---|---|---|
@@ -87,20 +87,21 @@ The wiring of each phase and plate below is the sum of the capacitors on that ne
 
 | Net | Macro | Blocks and estimate | Increase | Net | Macro | Blocks and estimate | Increase |
 |---|---|---|---|---|---|---|---|
-| A1 | 10.42 fF | 10.59 fF | -0.17 fF | T1 | 88.67 fF | 86.53 fF | 2.14 fF |
-| A2 | 9.22 fF | 10.47 fF | -1.25 fF | T2 | 82.79 fF | 79.93 fF | 2.86 fF |
-| A3 | 10.19 fF | 10.47 fF | -0.28 fF | T3 | 84.12 fF | 77.78 fF | 6.34 fF |
-| A4 | 10.03 fF | 10.59 fF | -0.56 fF | T4 | 89.60 fF | 80.26 fF | 9.34 fF |
-| A5 | 11.35 fF | 14.19 fF | -2.84 fF | T5 | 104.98 fF | 100.95 fF | 4.03 fF |
+| A1 | 10.46 fF | 10.62 fF | -0.16 fF | T1 | 88.67 fF | 86.53 fF | 2.14 fF |
+| A2 | 9.25 fF | 10.51 fF | -1.26 fF | T2 | 82.79 fF | 79.93 fF | 2.86 fF |
+| A3 | 10.23 fF | 10.50 fF | -0.27 fF | T3 | 84.12 fF | 77.78 fF | 6.34 fF |
+| A4 | 10.07 fF | 10.62 fF | -0.55 fF | T4 | 89.60 fF | 80.26 fF | 9.34 fF |
+| A5 | 11.38 fF | 14.22 fF | -2.84 fF | T5 | 104.98 fF | 100.95 fF | 4.03 fF |
 
 | Block | Size | Area | Wiring inside the block (extracted) |
 |---|---|---|---|
-| teadub_ring_lo | 20.0 x 21.6 um | 431 um2 | 6.6 fF on A1 to A4, 8.7 fF on A5 |
+| teadub_ring_lo | 20.0 x 21.6 um | 431 um2 | 6.6 to 6.7 fF on A1 to A4, 8.7 fF on A5 |
+| teadub_speed | 4.3 x 21.1 um | 91 um2 | |
 | teadub_ring_hi | 173.8 x 9.3 um | 1,622 um2 | 21.6 fF on T1 to T4, 34.7 fF on T5 |
 | teadub_sc | 350.4 x 77.3 um | 27,086 um2 | 1.9 to 3.5 fF on A1 to A5, 54 to 64 fF on T1 to T5 |
 | teadub_pgood | 23.0 x 16.7 um | 384 um2 | |
 
-The five stages of each ring are one cell placed five times in one orientation. The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
+The five stages of each ring are one cell placed five times in one orientation. In ring_lo each PMOS feedback well is tied under the VSS rail's band, which breaks the Metal1 rail there: VSS is carried on a Metal2 strap along the band and the ties rise to the NW rail on Metal3. NW runs from that rail on Metal2 to teadub_speed and is labelled in the macro's top cell, so a bench can probe v(xdut.nw) on the extracted netlist. The extraction puts 17.2 fF on NW in the macro, 9.5 fF of it to the phases. It leaves out the wells' junction to the substrate (155 um2, 165 um of edge), which the kit's ddnwpsub model puts at 91 fF (0.8 V) to 102 fF (0.4 V) with 1.9 pA of reverse current at 70 C (scratch operating point and AC runs, not in the repository). The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
 
 For integration, `make lef` writes the LEF abstract `build/lef/teadub.lef` with Magic from the macro's GDS, which signoff's lef check reads, and `ip/teadub.v` is a Verilog blackbox with the four pins for a digital top level's netlist.
 
