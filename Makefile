@@ -84,7 +84,7 @@ rules: layout
 
 # each block's shortest bench at the crossings, outside CI
 crossings: venv
-	signoff sim tb/crossings.toml ring_lo ring_hi sc pgood --schematic -j 4 --out build/crossings
+	signoff sim tb/crossings.toml ring_lo ring_hi sc pgood speed --schematic -j 4 --out build/crossings
 
 # start-up at tt with the photodiode's own capacitance, outside CI
 # (signoff sim exits 1: the 30 pF run misses the 5 ms of startup_2n; the datasheet reads the values)

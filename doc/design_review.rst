@@ -133,7 +133,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Budgets as increases over the separate blocks with their estimated wires: at most 2 fF more on each phase and 20 fF more on each top plate.
      - The extracted wiring of each phase and plate in the README, ``macro_ratio`` at every corner and ``ratio_light_mismatch`` at tt and ss_cold.
 
+   * - R5.1
+     - The datasheet gave the CI run of 2a98f05 on the separate blocks with estimated wires, while the README gave the macro.
+     - Misleads a user of the datasheet.
+     - ``doc/datasheet.md`` is generated (``make photodiode``, ``make datasheet``) from the ``make test`` run of the version that adds the light-load mode, on the extracted macro.
+     - The datasheet's header names its run; the README's results name the same run.
+   * - R5.2
+     - The README's table of extracted wiring on each phase and plate was summed by a script that was not in the repository.
+     - A figure with no generator.
+     - ``layout/wiring.py`` (``make wiring``) sums the capacitors on each net of the extracted netlists and rewrites the table, which says that it is generated.
+     - ``tests/test_wiring.py`` (a netlist with a known sum per net, a capacitor on two nets, a missing and a garbled netlist).
+   * - R5.3
+     - The macro was 35,181 um2 against the 0.033 mm2 budget, with an empty band right of ring_lo.
+     - Misses an area budget of the plan.
+     - teadub_speed is placed in that band, inside the frame, so that the mode adds no area. The macro's own excess stays and is listed in ``doc/notes.md``.
+     - The LVS area figure of ``teadub_macro`` and ``doc/notes.md``.
+   * - R5.4
+     - The README said that ip/ held the estimated wires between the blocks, that the macro's CI time was not measured, and that the planted faults were caught in the run of 2a98f05.
+     - Misleads a user of the README.
+     - Each sentence is brought up to the version that lands.
+     - The README, read against the CI run that it names.
+   * - R5.5
+     - The crossings were run on the schematics only, and teadub_speed has none.
+     - Risks the mode outside the three corners.
+     - teadub_speed's bench runs once at the crossings that the ranges allow (ss at 70 C, ff at 0 C, sf and fs at 27 C, both VIN ends), outside CI.
+     - ``make crossings`` (its ``speed`` bench), results in ``doc/notes.md``.
+   * - LL1
+     - tt, 0.30 V, no load and 0.1 nA. With k above about 1.88 the slowest ring is never reached, the no-load input rises past 0.8 nA and the efficiency at 0.1 nA falls under 17.5%; at ff_hot, k above 1.91 breaks the 40 nA input.
+     - Breaks budgets of the plan.
+     - k 1.86 to 1.88 at tt, 0.30 V, at most 1.90 at ff_hot, 0.40 V; 17.5% at 0.1 nA; teadub_speed's draw budgeted at ff_hot (1 nA).
+     - Rows ``mode_k``, ``mode_k_ends``, ``mode_k_hot``, ``mode_iq``, ``mode_efficiency``, ``mode_input_hot`` and ``speed_draw_hot``.
+   * - LL2
+     - tt, step from 0.1 to 2 nA with the photocurrent held at its 0.1 nA value: the doubler needs 5.7 nA at 2 nA, so VHIGH collapses and has no 2 nA value to settle to.
+     - Breaks a budget of the plan.
+     - The photocurrent is set at the 2 nA point and held through both steps; VIN is printed before and after each.
+     - The step bench (``tb/step.spice``), rows ``step_trough`` and ``step_overshoots``.
+   * - LL3
+     - tt, step to 2 nA with the ring at its slowest (1.64 ms a period): VHIGH can fall under 0.50 V within 0.4 to 0.9 ms, while one or two decisions a period react too late.
+     - Breaks a budget of the plan.
+     - A comparator compares all the time and discharges NW through a switch at once; only the transconductor, a few picoamperes, moves NW up.
+     - Row ``step_trough``; the speed-up level printed by teadub_speed's bench (``fire``).
+   * - LL4
+     - tt and ff_hot, start-up at 0.25 V, 0.1 nA, with teadub_speed stuck: every start-up row passes while the IP draws about 1 nA more.
+     - Breaks the start-up requirement for the loop.
+     - Rows on NW before VHIGH first reaches 90% of its final value at every corner, and on the ratio once settled; a planted slip in teadub_speed.
+     - Rows ``startup_nw_early``, ``startup_engaged`` and ``mode_startup_k``, and the fault ``swapped_inputs`` (teadub_speed). ``mode_startup_k`` found a start-up that settles with VIN sagged to 0.17 V at tt, listed in ``signoff/pending``.
+   * - LL5
+     - ff_hot, load steps across the edge of regulation: the loop acts there and reaches full speed only at 25 to 57 nA, with its upward path set by the wells' junction current.
+     - Breaks a row of the specification.
+     - Load steps between 0.1 and 100 nA both ways at ff_hot, 0.40 V, with VHIGH above 1.5 VIN throughout and at most two overshoots.
+     - Rows ``step_overshoots_hot`` and ``step_ratio_hot``.
+
 Status
 ------
 
-R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, and MR1 in the plan of the macro. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.
+R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, MR1 in the plan of the macro, R5.1 to R5.5 in a review of the macro as it landed, and LL1 to LL5 in the plan of the light-load mode. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.

@@ -11,16 +11,18 @@ Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.
              │ │ ring_lo   ├─────────► │ sc                         │ ┌─┴───────┐
              │ │ 5 DLS     │  (gates)  │ bottom-plate drivers B1..B5│ │ pgood   ├──► PG
              │ │ VSS..VIN  │           │ 5 x C_fly (B_k to T_k)     │ └─────────┘
-             │ └───────────┘           │ top CTS pairs, C_store,    │
-             │                         │ C_in, precharge            │
-             │                         └───┬──────────────▲─────────┘
-             │                      T1..T5 │              │ T1..T5 (plates and CTS gates)
-             │                         ┌───▼──────────────┴─────────┐
-             └─────────────────────────┤ ring_hi  5 DLS, VIN..VHIGH │
-                                       └────────────────────────────┘
+             │ └────▲──────┘           │ top CTS pairs, C_store,    │   │
+             │      │ NW (feedback     │ C_in, precharge            │   │
+             │      │ n-wells)         └───┬──────────────▲─────────┘   │
+             │ ┌────┴──────┐        T1..T5 │              │ T1..T5      │
+             ├─┤ speed     │◄──────────────┼──────────────┼─────────────┤
+             │ │ VHIGH vs  │           ┌───▼──────────────┴─────────┐   │
+             │ │ k VIN     │           │ ring_hi  5 DLS, VIN..VHIGH │   │
+             │ └───────────┘           └────────────────────────────┘   │
+             └──────────────────────────────────────────────────────────┘
 ```
 
-ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive. Each PMOS feedback device sits in an n-well tied to its ring's lower rail (VSS in ring_lo, VIN in ring_hi), and the forward body bias speeds both rings.
+ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive. Each PMOS feedback device of ring_hi sits in an n-well tied to VIN, and the forward body bias speeds the ring. In ring_lo those wells form the net NW, which the light-load control (teadub_speed) drives. At heavy load, at start-up and at ss_cold NW sits at VSS and ring_lo runs at full speed. When the load is light, VHIGH rises above k VIN (k about 1.87), and teadub_speed raises NW toward VHIGH, which slows ring_lo and with it every switching loss of sc and ring_hi. teadub_speed compares 8/15 of VHIGH, from a divider of 15 equal leakage elements, with VIN. A transconductor of a few picoamperes moves NW either way and averages VHIGH's ripple, and a comparator on the same inputs discharges NW at once through a switch when VHIGH falls a few millivolts further, as it does after a load step. The mode needs no pin and no bias.
 
 ## Results
 

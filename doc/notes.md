@@ -73,6 +73,8 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - Kept (`d86e234` with later sizes): k 1.876 at 0.30 V, 1.895 at 0.25 V, 1.887 at 0.40 V; no load 0.713 nA at 770 Hz; 0.1 nA 0.922 nA, 20.4%, ripple 17.8 mV, NW span 30 mV; 2 nA 0.554 V. At ss_cold the ratio is 1.596 and 1.660 with NW at VSS. At ff_hot, 0.40 V the ratio is 1.926 with 35.7 nA in, because the output sink's own leakage at 70 C holds NW near 0.33 V against the transconductor (a third device in the sink stack took it from 1.934 and 40.0 nA).
 - Its own bench (`tb/speed.spice`, ring_lo's wells as the load) gives the decision level 1.869 at tt and 1.906 at ff_hot, a draw from VHIGH of 17.4 pA at 1.87 VIN (tt), 0.47 pA at 1.56 VIN (ss_cold) and 753 pA (ff_hot). At ss_cold NW does not reach half of VHIGH within the ramp, which is where it must stay low.
 - Start-up at tt, 0.25 V, 0.1 nA settles at VIN 0.170 V and VHIGH 0.245 V (ratio 1.44). The held photocurrent (1.10 nA) is the regulated point's draw, while the ring at full speed, which every start-up passes through, draws about 1.46 nA there, so VIN sags until the full-speed draw matches the light, and at 0.17 V the full-speed ratio stays under k, so the loop never slows the ring (`signoff sim` startup, tt, schematic). The start-up rows on t90 and the locked startup_engaged (at most 1.90) pass on this state. It is kept as the row mode_startup_k and listed.
+- Three attempts were made at NW during the ff_hot start-up (startup_nw_early), all on teadub_speed's bench at tt and ff_hot (`signoff sim signoff/teadub_speed.toml speed`, schematic). The comparator's speed-up level at ff_hot is 1.705 against 1.82 at tt, so in the ff_hot start-up NW rises with VHIGH at 1.65 VIN, before VHIGH reaches 90% of its final value (NW 0.165 V, `signoff sim` startup, ff_hot, 0.25 V, schematic). A tap input 0.25 um wide gave 1.731 at ff_hot but 1.949 for the decision level at tt. A switch stack 0.6 um wide gave 1.722 at ff_hot and a decision level of 1.906 at tt. Comparator mirrors of three devices in series gave 1.775 at ff_hot, but the comparator then fought the transconductor at tt (level 1.908). None was kept, and the row is listed.
+- At the crossings (`make crossings`, the `speed` bench on the schematics, `tb/crossings.toml`) NW stays within 18 mV of VSS at 1.56 VIN at every crossing except fs, where it sits at 0.387 V (0.25 V) and the run stopped with 'timestep too small' at 0.40 V. The fs doubler at 0.25 V, 0.1 nA gives a ratio of 1.458 with NW at 0.343 V (`signoff sim` doubler on a scratch copy of the crossings configuration), under the specification's 1.5. At fs the NMOS mirrors' leakage floors (fast NMOS) outweigh the slow PMOS tails, so the PMOS output mirror turns on and the comparator's output stays low, and both push NW up. The failure is not mended and is listed. The decision level is 1.859 to 1.882 at tt with every passive corner, 1.873 to 1.906 at ff, 1.895 to 1.906 at ff_cold and 1.921 to 1.928 at sf, and at ss_hot and ss with bcs passives NW does not reach half of VHIGH within the ramp. The draw from VHIGH at 1.87 VIN is at most 46.5 pA at ss_hot and 32 to 35 pA at sf.
 - The clocked alternative of the plan (a dynamic comparator fired on the bottom-plate edges) was not built or simulated.
 
 ## Macro
@@ -137,5 +139,12 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | ring_hi_swing | 2 | PF wells at VIN, NF 16 um at L = 1 um, PI 4 um, NI 2 um at L = 1 um, VHIGH 0.1 V above VIN | 0.951 at ss_cold 0.25 V, 0 at ss_cold 0.40 V | signoff sim ring_hi, schematic |
 | ring_hi_swing | 3 | NF at L = 3 um, PI 8 um at L = 0.3 um, PF 32 um (kept) | 0.910 to 1.086 on the schematic, 0 extracted at ss_cold 0.40 V | signoff sim ring_hi |
 | ring_hi_swing | 4 | gmin 1e-15 S in every configuration | 0.910 to 0.967 extracted (met) | signoff sim ring_hi, extracted |
+
+| startup_nw_early (at most 0.02 V, ff_hot) | 1 | comparator tap input 0.25 um (not kept) | speed-up level 1.731 VIN at ff_hot, decision level 1.949 at tt | signoff sim teadub_speed speed, schematic |
+| startup_nw_early | 2 | discharge switch 0.6 um wide (not kept) | speed-up level 1.722 at ff_hot, decision level 1.906 at tt | signoff sim teadub_speed speed, schematic |
+| startup_nw_early | 3 | comparator mirrors of three devices in series (not kept) | speed-up level 1.775 at ff_hot, decision level 1.908 at tt | signoff sim teadub_speed speed, schematic |
+| mode_k_hot (at most 1.90) | 1 | output sink of two devices in series | 1.934, 40.0 nA in | signoff sim doubler, ff_hot, 0.40 V, schematic |
+| mode_k_hot | 2 | output sink of three devices in series (kept) | 1.926, 35.7 nA in | signoff sim doubler, ff_hot, 0.40 V, schematic |
+| mode_startup_k (1.84 to 1.90) | 1 | the control as kept | 1.437 at tt (VIN 0.170 V) | signoff sim startup, tt, 0.25 V, schematic |
 
 The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8). Attempts 1 to 3 ran a slower ring with 5 pF flying capacitors. The faster rings of attempt 4 let C_fly fall to 4 pF with VHIGH at 2 nA still above 0.54 V, and every row of the table is met on the schematic. The figures on the extracted core are in the README.
