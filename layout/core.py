@@ -254,43 +254,347 @@ def draw_ring_lo():
 
 # The block keeps ring_lo's rail heights, so that ring_lo's VSS and VIN rails
 # run straight on into it. Its area (x0, y0, x1, y1) spans those rails and is
-# kept free in the macro. The first cut, the discharge switch XSW, sits in the
-# lower left corner between the VSS rail and NW.
-SPEED_AREA = (0.0, -1.3, 25.0, 19.83)
-SPEED_NW_Y = 0.85
-SPEED_VHIGH_X = 4.0
+# kept free in the macro.
+SPEED_AREA = (0.0, -1.3, 25.5, 19.83)
+SPEED_WIDTH = 25.2
+SPEED_NW_Y = 0.05
+SPEED_VHIGH_X = 3.35
+
+# divider columns by x and rows by y, top row first
+DIVIDER_X = [1.5 + 4.93 * k for k in range(5)]
+DIVIDER_ROWS = (17.0, 12.72, 8.44)
+
+# NMOS row, its gate bars and the gate vias above them
+SPEED_NMOS_Y = 0.6
+SPEED_BAR_Y = 1.45
+SPEED_GATE_VIA = 1.75
+
+# NMOS chains on shared diffusion: left x, width, pad nodes and gate nodes
+SPEED_CHAINS = (
+    (4.92, "0.45u", ("NW", "SO", "SO2", "VSS"), ("XA", "XA", "XA")),
+    (7.35, "0.15u", ("XA", "SA", "VSS", "SB", "XB"), ("XA", "XA", "XB", "XB")),
+    (10.53, "0.15u", ("PC", "SC", "VSS", "SD", "GD"), ("XB", "XB", "GD", "GD")),
+    (13.71, "0.15u", ("G", "SG", "VSS", "SW2", "SW1", "NW"), ("GD", "GD", "G", "G", "G")),
+)
+
+# PMOS row: wells by their left device, and the input pairs' row
+VHIGH_WELL_X, VHIGH_WELL_Y = 0.8, 2.55
+PAIR_Y = 2.5
+TL_PAIR_X, TC_PAIR_X = 7.35, 15.15
+START_X = 23.0
+
+# input pairs: left x, widths and gate nodes, left device first
+SPEED_PAIRS = (
+    (TL_PAIR_X, ("0.15u", "0.18u"), ("TAP", "VIN")),
+    (TC_PAIR_X, ("0.18u", "0.15u"), ("TAP", "VIN")),
+)
+
+# gate vias of the pairs: TAP rises to Metal3, VIN stays on Metal2 above it
+PAIR_TAP_Y, PAIR_VIN_Y = 3.6, 4.4
+
+
+def divider_element():
+    """One divider PMOS, its gate and well on its source, and its own tap."""
+    cell = gdstk.Cell("teadub_speed_element")
+    place(cell, device("pmos", w="1u", l="0.5u", ng=1), 0, 0)
+
+    # tie the gate to the source above the channel
+    rect(cell, "GatPoly", 0.34, 1.18, 0.84, 1.53)
+    box(cell, "Cont", 0.59, 1.38, 0.16, 0.16)
+    rect(cell, "Metal1", 0.07, 0.0, 0.23, 1.51)
+    rect(cell, "Metal1", 0.07, 1.25, 0.72, 1.51)
+
+    # tie the well on the source side
+    place(cell, device("ntap1", w="0.6u", l="0.6u"), -1.0, 0.2)
+    rect(cell, "Metal1", -0.92, 0.28, -0.48, 0.72)
+    rect(cell, "Metal1", -0.92, 0.35, 0.23, 0.65)
+    rect(cell, "NWell", -1.24, -0.31, 1.49, 1.31)
+
+    # land source and drain on Metal2
+    jumper(cell, 0.15, 0.5)
+    jumper(cell, 1.03, 0.5)
+    return cell
+
+
+def speed_divider(top):
+    """Fifteen elements in three rows, each row from left to right."""
+    element = divider_element()
+    for y in DIVIDER_ROWS:
+        for k, x in enumerate(DIVIDER_X):
+            place(top, element, x, y)
+            if k < len(DIVIDER_X) - 1:
+                row(top, "Metal2", y + 0.5, x + 1.03, DIVIDER_X[k + 1] + 0.15)
+
+    # carry each row's last drain back to the next row's first source
+    first, last = DIVIDER_X[0] + 0.15, DIVIDER_X[-1] + 1.03
+    turn = last + 0.87
+    for upper, lower, track in ((17.0, 12.72, 15.5), (12.72, 8.44, 11.2)):
+        row(top, "Metal2", upper + 0.5, last, turn + 0.15)
+        column(top, "Metal2", turn, upper + 0.5, track)
+        row(top, "Metal2", track, turn + 0.15, first - 0.15)
+        column(top, "Metal2", first, track, lower + 0.5)
+
+    # tie XD15's source to the VHIGH riser
+    y = DIVIDER_ROWS[0] + 1.38
+    rect(top, "Metal1", DIVIDER_X[0] + 0.7, y - 0.13, SPEED_VHIGH_X + 0.2, y + 0.13)
+    stack(top, SPEED_VHIGH_X, y, 1, 3)
+    box(top, "Metal2", DIVIDER_X[0] + 0.15, DIVIDER_ROWS[0] + 0.5, 0.4, 0.4)
+
+
+def speed_nmos(top):
+    """NMOS stacks on shared diffusion, one gate bar for each gate node."""
+    y = SPEED_NMOS_Y
+    gates = {}
+    for x0, width, pads, nodes in SPEED_CHAINS:
+        wide = width == "0.45u"
+        pitch, offset, poly_top = (0.51, 0.405, 0.63) if wide else (0.57, 0.435, 0.405)
+        nmos = device("nmos", w=width, l="0.13u", ng=1)
+        for i, node in enumerate(nodes):
+            place(top, nmos, x0 + i * pitch, y)
+            gate = x0 + offset + i * pitch
+            rect(top, "GatPoly", gate - 0.065, y + poly_top - 0.01, gate + 0.065, y + 1.0)
+            gates.setdefault(node, []).append(gate)
+
+        # drop VSS to the rail and widen the inner pads to the Metal1 area rule
+        for i, node in enumerate(pads):
+            x = x0 + 0.15 + i * pitch
+            if node == "VSS":
+                rect(top, "Metal1", x - 0.08, -0.25, x + 0.08, y + 0.28)
+            elif node in ("NW", "PC"):
+                jumper(top, x, y + 0.15)
+            elif node in ("XA", "XB", "GD", "G"):
+                reach = SPEED_GATE_VIA if node == "G" else SPEED_BAR_Y
+                rect(top, "Metal1", x - 0.08, y + 0.02, x + 0.08, reach)
+            else:
+                rect(top, "Metal1", x - 0.08, y - 0.15, x + 0.08, y + 0.45)
+
+    # join each node's gates on one bar and contact it once
+    contacts = {"XA": 7.5, "XB": 9.78, "GD": 12.96, "G": 15.3}
+    for node, xs in gates.items():
+        rect(top, "GatPoly", min(xs) - 0.065, y + 0.7, max(xs) + 0.065, y + 1.0)
+        x = contacts[node]
+        gate_contact(top, x, SPEED_BAR_Y, SPEED_GATE_VIA)
+        box(top, "Metal2", x, SPEED_GATE_VIA, 0.29, 0.29)
+
+    # G's own drain, under the GD bar
+    jumper(top, 13.86, SPEED_GATE_VIA)
+
+
+def pair_gates(x):
+    return (x + 0.87, x + 3.15)
+
+
+def input_pair(top, x, widths, nodes):
+    """Two PMOS side by side in one orientation, on one tail and one well."""
+    y = PAIR_Y
+    place(top, device("pmos", w=widths[0], l="1u", ng=1), x, y)
+    place(top, device("pmos", w=widths[1], l="1u", ng=1), x + 2.28, y)
+
+    # contact both gates above and take both drains up to Metal2
+    for gate, node in zip(pair_gates(x), nodes):
+        rect(top, "GatPoly", gate - 0.15, y + 0.35, gate + 0.15, y + 0.6)
+        if node == "TAP":
+            gate_contact(top, gate, y + 0.68, PAIR_TAP_Y)
+            stack(top, gate, PAIR_TAP_Y, 2, 3)
+        else:
+            gate_contact(top, gate, y + 0.68, PAIR_VIN_Y)
+    for drain in (x + 0.15, x + 2.43):
+        jumper(top, drain, y + 0.15)
+
+    # join the sources and the tap under the drains
+    rect(top, "Metal1", x + 1.39, y - 0.4, x + 1.79, y + 0.35)
+    rect(top, "Metal1", x + 3.79, y - 0.4, x + 3.95, y + 0.28)
+    place(top, device("ntap1", w="0.6u", l="0.6u"), x + 4.45, y)
+    rect(top, "Metal1", x + 1.39, y - 0.4, x + 4.97, y - 0.2)
+    rect(top, "Metal1", x + 4.53, y - 0.4, x + 4.97, y + 0.52)
+
+    # The two sit closer than pSD.b allows, so their implants are joined.
+    rect(top, "pSD", x + 1.9, y - 0.225, x + 2.12, y + 0.525)
+    rect(top, "NWell", x - 0.31, y - 0.31, x + 5.29, y + 0.84)
+    stack(top, x + 1.59, y + 0.15, 1, 4)
+
+
+def speed_vhigh_well(top):
+    """XPO and XPC on one gate, XMT and XCT2 above, all on VHIGH."""
+    x, y = VHIGH_WELL_X, VHIGH_WELL_Y
+    place(top, device("pmos", w="0.45u", l="2u", ng=1), x, y)
+    place(top, device("pmos", w="0.15u", l="2u", ng=1), x - 0.03, y + 0.9)
+    place(top, device("pmos", w="0.5u", l="0.5u", ng=1), x + 1.5, y + 1.85)
+    place(top, device("pmos", w="0.5u", l="0.5u", ng=1), x + 2.38, y + 1.85)
+
+    # Keep the well under 3 um tall: a wider well grows a generated nBuLay
+    # that notches the tap's own under NBL.a.
+    rect(top, "NWell", x - 0.34, y - 0.31, x + 4.04, y + 2.66)
+    rect(top, "pSD", x - 0.21, y - 0.3, x + 2.89, y + 1.6)
+
+    # join the XPO and XPC gates and tie them to XPC's drain (PC)
+    rect(top, "GatPoly", x + 0.34, y + 0.63, x + 2.34, y + 0.795)
+    box(top, "Cont", x + 1.34, y + 0.71, 0.16, 0.16)
+    box(top, "Metal1", x + 1.34, y + 0.71, 0.26, 0.26)
+    rect(top, "Metal1", x + 1.26, y + 0.58, x + 1.42, y + 1.62)
+    rect(top, "Metal1", x + 0.04, y + 1.33, x + 1.42, y + 1.62)
+    rect(top, "Metal1", x + 0.04, y + 0.92, x + 0.2, y + 1.62)
+    jumper(top, x + 0.75, y + 1.475)
+
+    # take XPO's drain (NW) up to Metal2
+    jumper(top, x + 0.15, y + 0.225)
+
+    # tie the XMT and XCT2 gates to their shared source
+    for gate in (x + 2.09, x + 2.97):
+        rect(top, "GatPoly", gate - 0.25, y + 2.53, gate + 0.25, y + 2.88)
+        box(top, "Cont", gate, y + 2.73, 0.16, 0.16)
+    rect(top, "Metal1", x + 1.96, y + 2.6, x + 3.1, y + 2.86)
+
+    # collect the VHIGH sources and the tap on one Metal1 column
+    rect(top, "Metal1", x + 2.45, y, x + 2.64, y + 2.86)
+    place(top, device("ntap1", w="0.6u", l="0.6u"), x + 3.2, y + 0.4)
+    rect(top, "Metal1", x + 3.28, y + 0.48, x + 3.72, y + 0.92)
+    rect(top, "Metal1", x + 2.45, y + 0.55, x + 3.5, y + 0.85)
+    stack(top, SPEED_VHIGH_X, y + 0.7, 1, 3)
+
+    # lift the tails TL and TC
+    stack(top, x + 1.65, y + 2.1, 1, 4)
+    stack(top, x + 3.41, y + 2.1, 1, 3)
+
+
+def speed_start(top):
+    """XST in a VIN well of its own, its gate on VHIGH."""
+    x, y = START_X, PAIR_Y
+    place(top, device("pmos", w="0.15u", l="0.13u", ng=1), x, y)
+    gate = x + 0.435
+    rect(top, "GatPoly", gate - 0.065, y + 0.35, gate + 0.065, y + 0.6)
+    gate_contact(top, gate, y + 0.68, 3.6)
+    stack(top, gate, 3.6, 2, 3)
+    jumper(top, x + 0.15, y + 0.15)
+
+    # tie the source and the well to VIN
+    place(top, device("ntap1", w="0.6u", l="0.6u"), x + 1.35, y)
+    rect(top, "Metal1", x + 1.43, y + 0.08, x + 1.87, y + 0.52)
+    rect(top, "Metal1", x + 0.64, y + 0.02, x + 1.5, y + 0.28)
+    jumper(top, x + 1.65, y + 0.3)
+    rect(top, "NWell", x - 0.31, y - 0.31, x + 2.19, y + 0.84)
+
+
+def cap_exit(top, x, y, cap_edge):
+    """A top plate taken past its sheet to a Metal5 pad at (x, y), and down to Metal3."""
+    low, high = sorted((y - 0.7 if cap_edge > y else y + 0.7, cap_edge))
+    rect(top, "TopMetal1", x - 0.82, low, x + 0.82, high)
+    rect(top, "Metal5", x - 0.5, y - 1.0, x + 0.5, y + 1.0)
+    box(top, "TopVia1", x, y, 0.42, 0.42)
+    stack(top, x, y, 3, 5)
+
+
+def speed_caps(top):
+    """XCT over the left of the divider and XCB over its right."""
+    place(top, device("cmim", w="7u", l="7u"), 2.0, 9.5)
+    place(top, device("cmim", w="6.5u", l="6.5u"), 16.0, 9.5)
+
+    # XCT's top plate (VHIGH) lands on the riser, its sheet (TAP) on TAP's column
+    cap_exit(top, SPEED_VHIGH_X, 18.7, 15.65)
+    stack(top, 9.3, 12.0, 3, 5)
+
+    # XCB's top plate (TAP) leaves downward, its sheet (VSS) meets XD1's drain
+    cap_exit(top, 17.0, 7.3, 10.0)
+    stack(top, 22.8, 9.4, 3, 5)
+
+
+def speed_wires(top):
+    x_vhigh = SPEED_VHIGH_X
+
+    # NW from XPO and both ends of the NMOS row to the left edge
+    row(top, "Metal2", SPEED_NW_Y, 0, 16.855)
+    column(top, "Metal2", VHIGH_WELL_X + 0.15, SPEED_NW_Y, VHIGH_WELL_Y + 0.225)
+    for x in (5.07, 16.71):
+        column(top, "Metal2", x, SPEED_NW_Y, SPEED_NMOS_Y + 0.15)
+
+    # XA, XB and G from the pairs' drains down to their gate vias
+    for x in (7.5, 9.78):
+        column(top, "Metal2", x, SPEED_GATE_VIA, PAIR_Y + 0.15)
+    column(top, "Metal2", 15.3, SPEED_GATE_VIA, PAIR_Y + 0.15, width=0.4)
+    row(top, "Metal2", SPEED_GATE_VIA, 13.86, 15.3, width=0.28)
+
+    # GD under the gate vias from XC2's drain to its bar
+    column(top, "Metal2", 12.96, 1.255, SPEED_GATE_VIA)
+    row(top, "Metal2", 1.255, 12.81, 17.73, width=0.28)
+    column(top, "Metal2", 17.58, 1.255, PAIR_Y + 0.15)
+
+    # G on to XST's drain on Metal3
+    stack(top, 15.3, 2.2, 2, 3)
+    column(top, "Metal3", 15.3, SPEED_GATE_VIA, 2.2, width=0.4)
+    stack(top, START_X + 0.15, SPEED_GATE_VIA, 2, 3)
+    row(top, "Metal3", SPEED_GATE_VIA, 15.3, START_X + 0.15)
+    column(top, "Metal2", START_X + 0.15, SPEED_GATE_VIA, PAIR_Y + 0.15)
+
+    # PC from XNC1's drain to XPC on Metal3
+    column(top, "Metal2", 10.68, SPEED_NMOS_Y + 0.15, 2.05)
+    stack(top, 10.68, 2.05, 2, 3)
+    stack(top, 1.55, 2.05, 2, 3)
+    row(top, "Metal3", 2.05, 1.55, 10.68)
+    column(top, "Metal2", 1.55, 2.05, VHIGH_WELL_Y + 1.475)
+
+    # TL and TC from the VHIGH well's tails to the pairs on Metal4
+    tail_y = VHIGH_WELL_Y + 2.1
+    row(top, "Metal4", tail_y, VHIGH_WELL_X + 1.65, TL_PAIR_X + 1.59)
+    column(top, "Metal4", TL_PAIR_X + 1.59, tail_y, PAIR_Y + 0.15)
+    column(top, "Metal3", VHIGH_WELL_X + 3.41, tail_y, 5.5, width=0.4)
+    stack(top, VHIGH_WELL_X + 3.41, 5.5, 3, 4)
+    row(top, "Metal4", 5.5, VHIGH_WELL_X + 3.41, TC_PAIR_X + 1.59)
+    column(top, "Metal4", TC_PAIR_X + 1.59, 5.5, PAIR_Y + 0.15)
+
+    # TAP from the divider and both caps to the pair gates
+    gates = {"TAP": [9.3], "VIN": []}
+    for x, _, nodes in SPEED_PAIRS:
+        for gate, node in zip(pair_gates(x), nodes):
+            gates[node].append(gate)
+    row(top, "Metal3", PAIR_TAP_Y, min(gates["TAP"]), max(gates["TAP"]))
+    column(top, "Metal3", 9.3, PAIR_TAP_Y, DIVIDER_ROWS[1] + 0.5)
+    stack(top, 9.3, DIVIDER_ROWS[1] + 0.5, 2, 3)
+    row(top, "Metal3", 7.3, 9.3, 17.0)
+
+    # VIN from the rail to XST and the pair gates
+    x_vin = START_X + 1.65
+    row(top, "Metal2", PAIR_VIN_Y, min(gates["VIN"]) - 0.15, x_vin + 0.15)
+    column(top, "Metal2", x_vin, PAIR_Y + 0.3, 19.33)
+    jumper(top, x_vin, 19.33)
+
+    # VHIGH from the top edge to the VHIGH well, and on Metal4 to XST's gate
+    column(top, "Metal3", x_vhigh, VHIGH_WELL_Y + 0.7, 19.83)
+    stack(top, x_vhigh, 6.5, 3, 4)
+    stack(top, START_X + 0.435, 6.5, 3, 4)
+    row(top, "Metal4", 6.5, x_vhigh, START_X + 0.435)
+    column(top, "Metal3", START_X + 0.435, 3.6, 6.5)
+
+    # VSS from XD1's drain and XCB's sheet down to the rail
+    x_vss = 24.1
+    stack(top, DIVIDER_X[-1] + 1.03, DIVIDER_ROWS[2] + 0.5, 1, 3)
+    rect(top, "Metal3", DIVIDER_X[-1] + 0.83, DIVIDER_ROWS[2] + 0.35, x_vss + 0.15, 9.6)
+    column(top, "Metal3", x_vss, -0.75, 9.6)
+    stack(top, x_vss, -0.75, 1, 3)
 
 
 def draw_speed():
     top = gdstk.Cell("teadub_speed")
+    width = SPEED_WIDTH
 
-    # place XSW over the substrate tie under the VSS rail
-    place(top, device("ptap1", w="1u", l="1u"), 0.3, -1.25)
-    switch_x = 1.5
-    place(top, device("nmos", w="1u", l="0.13u", ng=1), switch_x, SPEED_NW_Y - 0.5)
-    rect(top, "Metal1", 0, -1.25, 3.0, -0.25)
-    rect(top, "Metal1", switch_x + 0.07, -0.25, switch_x + 0.23, SPEED_NW_Y)
+    # rails, with substrate ties under VSS
+    rect(top, "Metal1", 0, -1.25, width, -0.25)
+    rect(top, "Metal1", 0, 18.83, width, 19.83)
+    for x in (2.0, 12.0, 21.0):
+        place(top, device("ptap1", w="1u", l="1u"), x, -1.25)
+
+    speed_divider(top)
+    speed_nmos(top)
+    speed_vhigh_well(top)
+    for x, widths, nodes in SPEED_PAIRS:
+        input_pair(top, x, widths, nodes)
+    speed_start(top)
+    speed_caps(top)
+    speed_wires(top)
+
     port(top, "Metal1", "VSS", 0.5, -0.75)
-
-    # take the drain out left to NW
-    drain_x = switch_x + 0.66
-    rect(top, "Metal1", drain_x - 0.105, SPEED_NW_Y - 0.145, drain_x + 0.105, SPEED_NW_Y + 0.145)
-    cut(top, "Via1", drain_x, SPEED_NW_Y)
-    rect(top, "Metal2", 0, SPEED_NW_Y - 0.15, drain_x + 0.15, SPEED_NW_Y + 0.15)
-    port(top, "Metal2", "NW", 0.2, SPEED_NW_Y)
-
-    # contact the gate above and run it up to the VIN rail
-    gate_x, gate_y = switch_x + 0.405, SPEED_NW_Y + 1.05
-    rect(top, "GatPoly", gate_x - 0.065, SPEED_NW_Y + 0.6, gate_x + 0.065, gate_y)
-    gate_contact(top, gate_x, gate_y, gate_y + 0.3)
-    rect(top, "Metal2", gate_x - 0.15, gate_y + 0.15, gate_x + 0.15, 19.48)
-    cut(top, "Via1", gate_x, 19.33)
-    rect(top, "Metal1", 0, 18.83, 3.0, 19.83)
     port(top, "Metal1", "VIN", 0.5, 19.33)
-
-    # VHIGH has no device yet: a pad where the macro's riser lands
-    box(top, "Metal3", SPEED_VHIGH_X, 19.33, 0.6, 0.6)
-    port(top, "Metal3", "VHIGH", SPEED_VHIGH_X, 19.33)
+    port(top, "Metal2", "NW", 0.2, SPEED_NW_Y)
+    port(top, "Metal3", "VHIGH", SPEED_VHIGH_X, 19.6)
     return top
 
 
