@@ -155,15 +155,17 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 
 | Bench | Deck | Figures |
 |---|---|---|
-| doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz) |
-| startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final |
+| doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz), nw and nw_span (NW's average and span over the hold, V), ripple (VHIGH peak to peak, V) |
+| startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final |
+| step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods, VIN before and after each step; photocurrent held at the heavy load's value |
+| speed | `tb/speed.spice` (teadub_speed on ring_lo's wells) | level and fire (VHIGH / VIN where NW rises through half of VHIGH on a rising ramp, and falls under 50 mV on a falling one), draw and draw_low (pA from VHIGH at 1.87 and 1.56 VIN), nw_low (V) |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
 | ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
 | ring_lo | `tb/ring_lo.spice` | swing, frequency; every phase from 0 V |
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
 | model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, k, i_int, i_0, beta and the ring grid), regulated, NW in each doubler run, the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
 The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the full-speed loads carry (2 - k) VIN on 20 pF and twice that per full-speed ring period, and otherwise 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 
@@ -179,6 +181,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
 | cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
 | swapped_phase_drop | in the macro, A4's jog taken to a gate drop of A1 | LVS of teadub_macro |
+| swapped_inputs | the gates of teadub_speed's transconductor pair swapped, in the schematic and the layout script | speed_level (teadub_speed) |
 
 ## CI cost
 
@@ -188,7 +191,7 @@ The CI time of this version, with the macro, the detector and the mismatch row a
 
 | Folder | Contents |
 |---|---|
-| ip/ | the four leaf blocks and the top level with the estimated wires between them |
+| ip/ | the five leaf blocks (ring_lo, teadub_speed, ring_hi, sc, pgood), the top level and the Verilog blackbox |
 | layout/ | the core's gdstk script, the PCell writer, the finger merge, the rule check and the pictures |
 | tb/ | benches and the photodiode fixture |
 | model/ | the Verilog-A model and its extraction bench |
