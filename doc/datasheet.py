@@ -186,13 +186,21 @@ def pending_keys():
 def model_points():
     """Every model bench run of the sign-off, with its corner, VIN and figures."""
     folder = SIGNOFF / "teadub" / "spec" / "model"
-    points = []
+    points, failed = [], []
     for run in sorted(folder.glob("*")) if folder.is_dir() else []:
         header, log = run / "header.spice", run / "command.log"
         if not header.is_file() or not log.is_file():
             fail(f"{run.relative_to(ROOT)} lacks its header or log")
         where = header.read_text().splitlines()[0].lstrip("* ").strip()
-        found = model.figures(log.read_text())
+        text = log.read_text()
+
+        # keep a run that the bench refused, with its reason, for the datasheet to state
+        refusal = [line for line in text.splitlines() if line.startswith("error: model:")]
+        if refusal:
+            failed.append({"where": where, "corner": corner_of(where),
+                           "reason": refusal[0].removeprefix("error: model:").strip()})
+            continue
+        found = model.figures(text)
         needed = list(model.PRINTED) + ["vhigh_error", "frequency"] + [model.grid_name(v) for v in model.GRID]
         missing = [name for name in needed if name not in found]
         if missing:
@@ -202,7 +210,7 @@ def model_points():
                        "iload": params["iload"], "vdd": params.get("vdd")})
     if not points:
         fail("the sign-off run has no model bench runs")
-    return points
+    return points, failed
 
 
 def own_card(points, corners, corner):
@@ -211,7 +219,7 @@ def own_card(points, corners, corner):
     own = [p for p in points if p["corner"] == corner and p["vdd"] is not None
            and abs(p["vdd"] - vdd) < 1e-6]
     if not own:
-        fail(f"no model run at {corner} and its own VIN {vdd} V")
+        return None
     return model.card_from_figures(own[0]["figures"], model.GRID)
 
 
@@ -270,8 +278,21 @@ def cards_table(points):
     return "\n".join(lines)
 
 
+def refused_text(failed):
+    """The model bench runs that were refused, as a sentence list for the datasheet."""
+    if not failed:
+        return "Every model bench run of the sign-off gave a card."
+    lines = ["These model bench runs of the sign-off were refused, so their corners have no card here:", ""]
+    for run in failed:
+        lines.append(f"- {run['where']}: {run['reason']}")
+    return "\n".join(lines)
+
+
 def card_example(points, corners):
-    values = [f"{name}={value:.5g}" for name, value in own_card(points, corners, "tt").items()]
+    card = own_card(points, corners, "tt")
+    if card is None:
+        fail("no model run at tt and its own VIN")
+    values = [f"{name}={value:.5g}" for name, value in card.items()]
     return "\n".join(["```", ".model teadub_tt teadub " + " ".join(values[:4]),
                       "+ " + " ".join(values[4:]), "nteadub vin vhigh 0 teadub_tt", "```"])
 
@@ -287,6 +308,11 @@ def curves(points, corners):
     for column, corner in enumerate(names):
         card = own_card(points, corners, corner)
         top, bottom = axes[0][column], axes[1][column]
+        if card is None:
+            top.set_title(f"{corner}: no card")
+            top.text(0.5, 0.5, "the model bench\nrefused this corner", ha="center",
+                     transform=top.transAxes, fontsize=8)
+            continue
         for vin in CURVE_VIN:
             load, vhigh, iin = load_sweep(card, vin, (1e-12, 1e-8, 1e-12))
             valid = (vhigh >= vin) & (load >= 1e-11)
@@ -366,6 +392,9 @@ def pg_range(points, corners, thresholds):
     lines = ["| Corner | Load | PG asserts above VIN | PG releases below VIN |", "|---|---|---|---|"]
     for corner in [c["name"] for c in corners]:
         card = own_card(points, corners, corner)
+        if card is None:
+            lines.append(f"| {corner} | | no model card | no model card |")
+            continue
         rise, fall = thresholds[corner]
         for load in (1e-10, 2e-9):
             vin, vhigh = vin_sweep(card, load)
@@ -464,11 +493,12 @@ def main():
     _, models_date = run_date("teadub")
     _, corners = limits("teadub")
     say("reading the sign-off run of " + models_date)
-    points = model_points()
+    points, failed = model_points()
 
     fields = {"run": models_date}
     fields["characteristics"] = characteristics(pending)
     fields["cards"] = cards_table(points)
+    fields["model_refused"] = refused_text(failed)
     fields["card_example"] = card_example(points, corners)
     fields["model_errors"] = curves(points, corners)
     fields["pgood"], thresholds = pgood_table(corners)

@@ -26,49 +26,69 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from `signoff run signoff/teadub.toml` in the checkout of this version, on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all four blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted blocks" means ring_hi and sc extracted alone, in the upper ring's own bench. "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. The block rows come from their own configurations (`teadub_ring_lo`, `teadub_ring_hi`, `teadub_sc`, `teadub_pgood`, `teadub_macro`), run in the same checkout.
+Every figure below comes from `make test` in the checkout of db1be6c (the run of 2026-12-24 21:02 UTC, which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.557 V | tt | extracted macro | met |
-| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.924 and 1.943 (tt), 1.569 and 1.649 (ss_cold), 1.856 and 1.933 (ff_hot) | all | extracted macro | met |
-| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.923 to 1.925 (tt), 1.548 to 1.578 (ss_cold) | tt, ss_cold | extracted macro | met |
-| Start-up at 300 mV, 2 nA | at most 5 ms | 3.73 ms | tt | extracted macro | met |
-| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 8.60 ms (tt), 225.5 ms (ss_cold), 0.148 ms (ff_hot) | all | extracted macro | met |
-| PG assertion during start-up | 0.34 to 0.50 V | 0.464 V | tt | extracted macro | met |
+| VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.554 V | tt | extracted macro | met |
+| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.881 and 1.868 (tt), 1.568 and 1.648 (ss_cold), 1.858 and 1.918 (ff_hot) | all | extracted macro | met |
+| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.864 to 1.924 (tt), 1.550 to 1.582 (ss_cold) | tt, ss_cold | extracted macro | met |
+| Start-up at 300 mV, 2 nA | at most 5 ms | 4.28 ms | tt | extracted macro | met |
+| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 8.73 ms (tt), 220.8 ms (ss_cold), 0.21 ms (ff_hot) | all | extracted macro | met, but at tt the start-up settles with VIN sagged (mode_startup_k below) |
+| PG assertion during start-up | 0.34 to 0.50 V | 0.462 V | tt | extracted macro | met |
 | PG asserted below 0.34 V during start-up | 0 | 0 | all | extracted macro | met |
-| Top-plate swing once settled | at least 0.9 | 1.062 (tt), 1.996 (ss_cold), 1.088 (ff_hot) | all | extracted macro | met |
-| Input quiescent current | at most 2 nA | 1.83 nA | tt | extracted macro | met |
-| Efficiency at 2 nA | at least 50% (stretch 60%) | 64.9% | tt | extracted macro | met |
+| Top-plate swing once settled | at least 0.9 | 1.717 (tt), 1.997 (ss_cold), 1.163 (ff_hot) | all | extracted macro | met |
+| Input quiescent current | at most 2 nA | 0.756 nA | tt | extracted macro | met |
+| Efficiency at 2 nA | at least 50% (stretch 60%) | 67.7% | tt | extracted macro | met |
 | PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.455 V | all | extracted detector | met |
 | PG hysteresis | at least 20 mV | 62.0 to 111.6 mV | all | extracted detector | met |
 | PG threshold and hysteresis, 10 mismatch samples | as above | 0.385 to 0.467 V, 61.5 to 92.2 mV | tt | extracted detector | met |
-| ring_hi alone on its plates, VHIGH 0.1 V above VIN | at least 0.9 | 0.954 (tt), 0.968 (ss_cold), 0.927 (ff_hot) | all | extracted blocks | met |
-| Macro ratio at 0.25 V, 0.1 nA (teadub_macro) | at least 1.5 | 1.924 (tt), 1.569 (ss_cold), 1.856 (ff_hot) | all | extracted macro | met |
-| PG rising threshold of the drawn detector (teadub_pgood) | 0.34 to 0.50 V | 0.426 (tt), 0.455 (ss_cold), 0.399 V (ff_hot) | all | extracted detector | met |
-| Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.44% (0.5549 V against the transistors) | tt | model against extracted macro | met |
+| Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.74% | tt | model against extracted macro | met |
+| ring_hi alone on its plates, VHIGH 0.1 V above VIN | at least 0.9 | 0.910 (ff_hot, 0.25 V, worst) | all | extracted blocks | met |
+| Macro ratio at 0.25 V, 0.1 nA (teadub_macro) | at least 1.5 | 1.568 (ss_cold) to 1.881 (tt) | all | extracted macro | met |
 
-The datasheet (`doc/datasheet.md`) was generated from the CI run of 2a98f05 on the separate blocks with the estimated wires, and has not been regenerated from the macro yet; its generator (`make datasheet`) reads the macro's configurations. The three leaf configurations (ring_lo's start, ring_hi's start and sc's ratio) passed again in the same checkout (`signoff run` on each); their blocks did not change.
+The light-load mode's own rows, with the budgets of its plan and the locked rows of its loop:
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| Regulated k at 0.30 V, 0.1 nA (mode_k) | 1.86 to 1.88 | 1.861 | tt | extracted macro | met |
+| k at 0.25 and 0.40 V (mode_k_ends) | 1.84 to 1.90 | 1.881 and 1.868 | tt | extracted macro | met |
+| k at 0.40 V (mode_k_hot) | at most 1.90 | 1.918 | ff_hot | extracted macro | missed, pending |
+| Input current with no load (mode_iq) | at most 0.8 nA | 0.756 nA (1.83 nA before the mode) | tt | extracted macro | met |
+| Efficiency at 0.1 nA (mode_efficiency) | at least 17.5% | 19.2% (9.6% before the mode) | tt | extracted macro | met |
+| Input current at 0.40 V, 0.1 nA (mode_input_hot) | at most 40 nA | 43.6 nA (78.4 nA before the mode) | ff_hot | extracted macro | missed, pending |
+| VHIGH ripple and NW span at 0.1 nA (mode_ripple, mode_nw_span) | at most 25 mV and 50 mV | 23.0 mV and 26.3 mV | tt | extracted macro | met |
+| NW before VHIGH reaches 90% in the start-up at 0.25 V (startup_nw_early, locked) | at most 20 mV | 16.4 mV (tt), 68.8 mV (ss_cold), 23.4 mV (ff_hot) | all | extracted macro | missed at ss_cold and ff_hot, pending |
+| Ratio once settled after start-up (startup_engaged, locked) | at most 1.90 | 1.335 | tt | extracted macro | met (on a start-up that settles with VIN sagged) |
+| Ratio once settled after start-up (mode_startup_k) | 1.84 to 1.90 | 1.335 (tt), 1.749 (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
+| Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.496 V | tt | extracted macro | missed, pending |
+| Overshoots after the steps (step_overshoots, step_overshoots_hot, locked) | at most 2 | 1 (tt), 1 (ff_hot) | tt, ff_hot | extracted macro | met |
+| Lowest VHIGH / VIN through the hot steps (step_ratio_hot, locked) | at least 1.5 | 1.585 | ff_hot | extracted macro | met |
+| Decision level of teadub_speed alone (speed_level, speed_level_hot) | 1.84 to 1.90, at most 1.90 at ff_hot | 1.886 (tt), 1.925 (ff_hot) | tt, ff_hot | extracted block | met at tt, missed at ff_hot, pending |
+| teadub_speed's draw from VHIGH (speed_draw_cold, speed_draw, speed_draw_hot) | 5 pA, 20 pA, 1 nA | 0.43 pA (1.56 VIN, ss_cold), 17.0 pA and 751 pA (1.87 VIN, tt and ff_hot) | all | extracted block | met |
+| NW with VHIGH at 1.56 VIN (speed_full) | at most 20 mV | 4.6 mV worst (ss_cold) | all | extracted block | met |
+
+At the crossings outside the three corners (`make crossings`, schematic), teadub_speed fails at fs, 0.25 V: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.1 nA is 1.458, under the specification's 1.5. The start-up at tt, 0.25 V, 0.1 nA settles with VIN at about 0.17 V, because the photocurrent that holds 0.25 V at the regulated point is less than the full-speed ring draws on its way up. Both are open, in `signoff/pending`, and described in `doc/notes.md`.
+
+The doubler bench also prints the ring frequency, the VHIGH trough, the lowest top-plate level relative to VIN (plate_low) and NW's average, here from the same run on the extracted macro:
+
+| Corner, VIN, load | Ring | VHIGH average | VHIGH trough | plate_low | Input current | NW |
+|---|---|---|---|---|---|---|
+| tt, 0.30 V, none | 689 Hz | 0.564 V | 0.553 V | -28 mV | 0.756 nA | 0.526 V |
+| tt, 0.25 V, 0.1 nA | 971 Hz | 0.471 V | 0.462 V | -29 mV | 1.01 nA | 0.438 V |
+| tt, 0.30 V, 0.1 nA | 748 Hz | 0.558 V | 0.546 V | -34 mV | 0.968 nA | 0.501 V |
+| tt, 0.40 V, 0.1 nA | 504 Hz | 0.747 V | 0.732 V | -41 mV | 0.963 nA | 0.609 V |
+| tt, 0.30 V, 2 nA | 2.55 kHz | 0.554 V | 0.544 V | -42 mV | 5.43 nA | 0.101 V |
+| ss_cold, 0.25 V, 0.1 nA | 51.2 Hz | 0.392 V | 0.368 V | -104 mV | 0.224 nA | 0.0001 V |
+| ss_cold, 0.40 V, 0.1 nA | 47.6 Hz | 0.659 V | 0.626 V | -125 mV | 0.283 nA | 0.0000 V |
+| ff_hot, 0.25 V, 0.1 nA | 81.3 kHz | 0.464 V | 0.460 V | -13 mV | 47.9 nA | 0.258 V |
+| ff_hot, 0.40 V, 0.1 nA | 44.5 kHz | 0.766 V | 0.765 V | -26 mV | 43.6 nA | 0.414 V |
+
+The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.455 V), so PG stays low at that corner. At ss_cold the ring never slows, and NW stays within a millivolt of VSS. At ff_hot the leakage of the hot fast devices sets most of the input current. At 2 nA and tt the ring runs at 2.55 kHz instead of the 3.31 kHz of full speed, because NW sits at 0.10 V there (the forward-biased sources of the feedback devices lift it against the transconductor), which costs 3 mV of VHIGH. In the six mismatch samples at tt, 0.25 V, four did not regulate (ring at 3.5 to 3.7 kHz, NW at VSS, ratio 1.92), because the offsets of the divider and the transconductor put their k above the full-speed ratio there.
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-Start-up at tt, 300 mV, 2 nA, from the CI run of 2a98f05 on the separate extracted blocks (`tb/plot_startup.py`): VHIGH reaches 90% of its final 0.557 V in 3.73 ms, and PG asserts at 0.454 V. On the extracted macro the same run gives 3.73 ms, and PG asserts at 0.464 V.
-
-The doubler bench also prints the ring frequency, the VHIGH trough and the lowest top-plate level relative to VIN (plate_low), here from the same run on the extracted macro:
-
-| Corner, VIN | Ring | VHIGH average | VHIGH trough | plate_low | Input current |
-|---|---|---|---|---|---|
-| tt, 0.25 V, 0.1 nA | 3.59 kHz | 0.482 V | 0.477 V | -14 mV | 1.88 nA |
-| tt, 0.40 V, 0.1 nA | 2.86 kHz | 0.777 V | 0.772 V | -17 mV | 2.26 nA |
-| tt, 0.30 V, 2 nA | 3.31 kHz | 0.557 V | 0.549 V | -36 mV | 5.73 nA |
-| ss_cold, 0.25 V, 0.1 nA | 51.0 Hz | 0.393 V | 0.370 V | -104 mV | 0.224 nA |
-| ss_cold, 0.40 V, 0.1 nA | 47.6 Hz | 0.659 V | 0.626 V | -124 mV | 0.283 nA |
-| ff_hot, 0.25 V, 0.1 nA | 136 kHz | 0.464 V | 0.461 V | -15 mV | 66.6 nA |
-| ff_hot, 0.40 V, 0.1 nA | 101 kHz | 0.772 V | 0.767 V | -18 mV | 78.4 nA |
-
-The trough at ss_cold, 0.25 V is 1.48 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.455 V), so PG stays low at that corner. At ff_hot the leakage of the hot fast devices sets the input current, which no row bounds (the quiescent row is stated at typical only). The ring runs slightly faster in the macro than with the separate blocks (51.0 Hz against 49.8 Hz at ss_cold, 0.25 V), because the drawn phase wires carry less than the 2 fF that stood for them. The crossings outside the three corners are recorded in `doc/notes.md`; they were run on the schematics and were not rerun for the macro.
-
-Open rows, with their reasons, would be listed in `signoff/pending`, which CI prints. No row is open today. The stretch row on the model at the light load gates nothing; at ss_cold the output bends above the model's straight line between its two output-resistance loads (`doc/notes.md`).
+Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot_startup.py`): VHIGH reaches 90% of its final value in 4.28 ms, and PG asserts at 0.462 V.
 
 ## Layout
 
@@ -105,12 +125,12 @@ NW had no wire estimate, so its blocks column holds ring_lo and teadub_speed alo
 | Block | Size | Area | Wiring inside the block (extracted) |
 |---|---|---|---|
 | teadub_ring_lo | 20.0 x 21.6 um | 431 um2 | 6.6 to 6.7 fF on A1 to A4, 8.7 fF on A5 |
-| teadub_speed | 4.3 x 21.1 um | 91 um2 | |
+| teadub_speed | 25.2 x 21.1 um | 532 um2 | 19.6 fF on NW in the macro, 8.6 fF on its divider tap |
 | teadub_ring_hi | 173.8 x 9.3 um | 1,622 um2 | 21.6 fF on T1 to T4, 34.7 fF on T5 |
 | teadub_sc | 350.4 x 77.3 um | 27,086 um2 | 1.9 to 3.5 fF on A1 to A5, 54 to 64 fF on T1 to T5 |
 | teadub_pgood | 23.0 x 16.7 um | 384 um2 | |
 
-The five stages of each ring are one cell placed five times in one orientation. In ring_lo each PMOS feedback well is tied under the VSS rail's band, which breaks the Metal1 rail there: VSS is carried on a Metal2 strap along the band and the ties rise to the NW rail on Metal3. NW runs from that rail on Metal2 to teadub_speed and is labelled in the macro's top cell, so a bench can probe v(xdut.nw) on the extracted netlist. The extraction puts 17.2 fF on NW in the macro, 9.5 fF of it to the phases. It leaves out the wells' junction to the substrate (155 um2, 165 um of edge), which the kit's ddnwpsub model puts at 91 fF (0.8 V) to 102 fF (0.4 V) with 1.9 pA of reverse current at 70 C (scratch operating point and AC runs, not in the repository). The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
+The five stages of each ring are one cell placed five times in one orientation. In ring_lo each PMOS feedback well is tied under the VSS rail's band, which breaks the Metal1 rail there: VSS is carried on a Metal2 strap along the band and the ties rise to the NW rail on Metal3. NW runs from that rail on Metal2 to teadub_speed and is labelled in the macro's top cell, so a bench can probe v(xdut.nw) on the extracted netlist. The extraction puts 19.6 fF on NW in the macro, about 9.5 fF of it to the phases. It leaves out the wells' junction to the substrate (155 um2, 165 um of edge), which the kit's ddnwpsub model puts at 91 fF (0.8 V) to 102 fF (0.4 V) with 1.9 pA of reverse current at 70 C (scratch operating point and AC runs, not in the repository). The slow-down path of teadub_speed sources up to about 250 pA at ff_hot (three times its 90 pA tail), about 130 times that junction current, but the output sink's own leakage at 70 C holds NW back, which is why k reaches only 1.918 there. teadub_speed (25.2 x 21.1 um, 532 um2, 6% over the plan's 500 um2) sits right of ring_lo in the band under sc that was empty, so the macro keeps its frame of 357.2 x 98.5 um, still 6.6% over the 0.033 mm2 budget. Its 15 divider elements are one cell, each in its own n-well tied to its source, in three rows of five, and the two input pairs sit side by side in one orientation. The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
 
 For integration, `make lef` writes the LEF abstract `build/lef/teadub.lef` with Magic from the macro's GDS, which signoff's lef check reads, and `ip/teadub.v` is a Verilog blackbox with the four pins for a digital top level's netlist.
 

@@ -75,6 +75,8 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - Start-up at tt, 0.25 V, 0.1 nA settles at VIN 0.170 V and VHIGH 0.245 V (ratio 1.44). The held photocurrent (1.10 nA) is the regulated point's draw, while the ring at full speed, which every start-up passes through, draws about 1.46 nA there, so VIN sags until the full-speed draw matches the light, and at 0.17 V the full-speed ratio stays under k, so the loop never slows the ring (`signoff sim` startup, tt, schematic). The start-up rows on t90 and the locked startup_engaged (at most 1.90) pass on this state. It is kept as the row mode_startup_k and listed.
 - Three attempts were made at NW during the ff_hot start-up (startup_nw_early), all on teadub_speed's bench at tt and ff_hot (`signoff sim signoff/teadub_speed.toml speed`, schematic). The comparator's speed-up level at ff_hot is 1.705 against 1.82 at tt, so in the ff_hot start-up NW rises with VHIGH at 1.65 VIN, before VHIGH reaches 90% of its final value (NW 0.165 V, `signoff sim` startup, ff_hot, 0.25 V, schematic). A tap input 0.25 um wide gave 1.731 at ff_hot but 1.949 for the decision level at tt. A switch stack 0.6 um wide gave 1.722 at ff_hot and a decision level of 1.906 at tt. Comparator mirrors of three devices in series gave 1.775 at ff_hot, but the comparator then fought the transconductor at tt (level 1.908). None was kept, and the row is listed.
 - At the crossings (`make crossings`, the `speed` bench on the schematics, `tb/crossings.toml`) NW stays within 18 mV of VSS at 1.56 VIN at every crossing except fs, where it sits at 0.387 V (0.25 V) and the run stopped with 'timestep too small' at 0.40 V. The fs doubler at 0.25 V, 0.1 nA gives a ratio of 1.458 with NW at 0.343 V (`signoff sim` doubler on a scratch copy of the crossings configuration), under the specification's 1.5. At fs the NMOS mirrors' leakage floors (fast NMOS) outweigh the slow PMOS tails, so the PMOS output mirror turns on and the comparator's output stays low, and both push NW up. The failure is not mended and is listed. The decision level is 1.859 to 1.882 at tt with every passive corner, 1.873 to 1.906 at ff, 1.895 to 1.906 at ff_cold and 1.921 to 1.928 at sf, and at ss_hot and ss with bcs passives NW does not reach half of VHIGH within the ramp. The draw from VHIGH at 1.87 VIN is at most 46.5 pA at ss_hot and 32 to 35 pA at sf.
+- On the extracted macro (`make test` in the checkout of db1be6c) k is 1.861 at 0.30 V, 1.881 and 1.868 at 0.25 and 0.40 V, and 1.918 at ff_hot, 0.40 V; the step from 0.1 to 2 nA troughs at 0.496 V (0.530 V on the schematic) and NW rises to 69 mV in the ss_cold start-up and 23 mV in the ff_hot one. In four of the six mismatch samples at tt, 0.25 V the loop did not regulate (NW at VSS, ratio 1.92), because the offsets of the divider and of the 0.15 um input devices move k above the full-speed ratio there.
+- teadub_speed is 25.2 x 21.1 um (532 um2, against 500 um2 in the plan), placed right of ring_lo in the band that was empty, so the macro keeps its frame of 357.2 x 98.5 um (35,181 um2), 6.6% over its 0.033 mm2 budget as before. Each divider element needs its own n-well and tap, and the well and buried-layer spacings around each ntap1 (3.2 um between taps, 2.2 um to another well) set the block's size. A VHIGH well taller than 3 um made the kit's DRC deck generate a buried layer that clipped a tap (NBL.a).
 - The clocked alternative of the plan (a dynamic comparator fired on the bottom-plate edges) was not built or simulated.
 
 ## Macro
