@@ -196,19 +196,19 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. The first three were caught in the CI run of 2a98f05, on the separate blocks; swapped_phase_drop was caught by `signoff run signoff/teadub_macro.toml` in the checkout.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `make test` run of db1be6c in the checkout.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.450 V) and model_vhigh (11.96%), two entries |
+| small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.451 V) and model_vhigh (9.78%), two entries |
 | wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
+| swapped_inputs | the gates of teadub_speed's transconductor pair swapped, in the schematic and the layout script | mode_k (1.8586 against at least 1.86), by a small margin: with the transconductor reversed, the comparator and the reversed transconductor hold VHIGH near the comparator's level instead |
 | cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
 | swapped_phase_drop | in the macro, A4's jog taken to a gate drop of A1 | LVS of teadub_macro |
-| swapped_inputs | the gates of teadub_speed's transconductor pair swapped, in the schematic and the layout script | speed_level (teadub_speed) |
 
 ## CI cost
 
-The CI time of this version, with the macro, the detector and the mismatch row at ss_cold, has not been measured on a clean clone yet; the macro configuration took about 3 minutes in the checkout (`signoff run signoff/teadub_macro.toml`), with its planted fault caught by LVS in 6 s. `.ci/run` on a clean clone of 4d8ea9b, the commit that added the model, took 18 min 55 s of wall time on 8 cores; a later clean-clone run of c8efe9d, with the same circuits and its model decks held to one thread each, took 12 min 46 s. In the first run, the whole `signoff run signoff/teadub.toml` took most of the time (its rows 764 s, its three planted faults 168 s), and the three block configurations about 1 minute each, with the planted layout fault of teadub_sc caught by LVS. The model bench runs at ten points, each with eight transistor runs, three at a time: 107 to 212 s of wall time a point at tt, 137 to 161 s at ff_hot and 303 to 328 s at ss_cold, in that CI run. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes.
+`.ci/run` on a clean clone of e2e4fbd (the circuits and benches of db1be6c, whose `make test` the results above come from) with an empty HOME took 21 min 53 s of wall time on 8 cores, with exit code 0: teadub ends SIGNOFF OPEN with only the rows of `signoff/pending` open, teadub_speed ends SIGNOFF OPEN the same way, and the other five configurations end SIGNOFF PASS. Its spec values equal those of the checkout's run line for line. A `make photodiode` run shared the machine for part of that time. In that run, `signoff run signoff/teadub.toml` took most of the time (its rows 817 s, its four planted faults 136 s), teadub_speed's rows 44 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
