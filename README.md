@@ -1,6 +1,6 @@
 # Teadub
 
-Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices, and all four blocks are drawn and assembled into one macro, cell `teadub`, with its pins on Metal3 at the edges, a LEF abstract and a Verilog blackbox. An averaged Verilog-A model (`model/teadub.va`) stands in for the doubler where you don't want to run transistors, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row at every corner, the model's curves against load, start-up and the power-good thresholds.
+Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.40 V from an on-chip photodiode at VIN and returns nearly twice that at VHIGH, for the always-on retention domain of a batteryless microcontroller. Two five-stage rings of dynamic leakage-suppression (DLS) inverters clock a five-phase switched-capacitor doubler, and a power-good detector reports when VHIGH is usable. The IP has no bias current and no digital logic. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv MOS and cap_cmim devices, and all five blocks, with the light-load control teadub_speed, are drawn and assembled into one macro, cell `teadub`, with its pins on Metal3 at the edges, a LEF abstract and a Verilog blackbox. An averaged Verilog-A model (`model/teadub.va`) stands in for the doubler where you don't want to run transistors, and the datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every row at every corner, the model's curves against load, start-up and the power-good thresholds.
 
 ## Block diagram
 

@@ -245,7 +245,7 @@ At ss_cold and 0.25 V the doubler settles below the detector's rising threshold,
 
 ## Layout
 
-The four blocks are drawn from the kit's PCells by one gdstk script (`layout/core.py`) and assembled into one macro, cell `teadub`, 357.2 x 98.5 um. Each block and the macro pass the kit's DRC and Magic/netgen LVS, and the macro's LEF abstract (`make lef`) passes signoff's lef check. The pins are on Metal3 at the macro's edges: VIN on the left, VSS at the bottom, VHIGH at the top and PG on the right.
+The five blocks are drawn from the kit's PCells by one gdstk script (`layout/core.py`) and assembled into one macro, cell `teadub`, 357.2 x 98.5 um. Each block and the macro pass the kit's DRC and Magic/netgen LVS, and the macro's LEF abstract (`make lef`) passes signoff's lef check. The pins are on Metal3 at the macro's edges: VIN on the left, VSS at the bottom, VHIGH at the top and PG on the right.
 
 | Block | Area |
 |---|---|
