@@ -2,55 +2,55 @@
 .subckt teadub_speed VIN VHIGH VSS NW
 
 * divider, 15 equal elements
-XD15 D14 VHIGH VHIGH VHIGH sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD14 D13 D14 D14 D14 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD13 D12 D13 D13 D13 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD12 D11 D12 D12 D12 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD11 D10 D11 D11 D11 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD10 D9 D10 D10 D10 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD9 TAP D9 D9 D9 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD8 D7 TAP TAP TAP sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD7 D6 D7 D7 D7 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD6 D5 D6 D6 D6 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD5 D4 D5 D5 D5 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD4 D3 D4 D4 D4 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD3 D2 D3 D3 D3 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD2 D1 D2 D2 D2 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD1 VSS D1 D1 D1 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCT VHIGH TAP cap_cmim w=7u l=7u
-XCB TAP VSS cap_cmim w=6.5u l=6.5u
+XD15 D14 VHIGH VHIGH VHIGH sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divider element: gate, source and well on its upper node, so 15 equal elements divide exactly at every corner; 1u/0.5u passes about 3 pA at tt, 50 times the input gates' leakage
+XD14 D13 D14 D14 D14 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD13 D12 D13 D13 D13 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD12 D11 D12 D12 D12 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD11 D10 D11 D11 D11 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD10 D9 D10 D10 D10 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD9 TAP D9 D9 D9 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15, its drain the tap at 8/15 of VHIGH (k 1.875)
+XD8 D7 TAP TAP TAP sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD7 D6 D7 D7 D7 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD6 D5 D6 D6 D6 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD5 D4 D5 D5 D5 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD4 D3 D4 D4 D4 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD3 D2 D3 D3 D3 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD2 D1 D2 D2 D2 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XD1 VSS D1 D1 D1 sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XD15
+XCT VHIGH TAP cap_cmim w=7u l=7u ; 73 fF against XCB and the tap's wiring, so the tap follows VHIGH between transfers
+XCB TAP VSS cap_cmim w=6.5u l=6.5u ; see XCT
 
 * regulating transconductor
-XMT TL VHIGH VHIGH VHIGH sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMA XA TAP TL TL sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMB XB VIN TL TL sg13_lv_pmos w=0.18u l=1u ng=1 as=0.061p ad=0.061p ps=1.04u pd=1.04u
-XNA1 XA XA SA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNA2 SA XA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNB1 XB XB SB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNB2 SB XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNO1 NW XA SO VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XNO2 SO XA SO2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XNO3 SO2 XA VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XNC1 PC XB SC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XNC2 SC XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPC PC PC VHIGH VHIGH sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPO NW PC VHIGH VHIGH sg13_lv_pmos w=0.45u l=2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMT TL VHIGH VHIGH VHIGH sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; zero-VGS tail, about 2 pA at tt, 0.07 pA at ss_cold, 90 pA at ff_hot
+XMA XA TAP TL TL sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15 um wide, since gate leakage scales with width and the divider carries 3 pA
+XMB XB VIN TL TL sg13_lv_pmos w=0.18u l=1u ng=1 as=0.061p ad=0.061p ps=1.04u pd=1.04u ; 1.2 times XMA, which sets k to 1.87 at tt against the divider's own error
+XNA1 XA XA SA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; diodes and mirrors are series pairs of minimum devices, whose leakage floor lies under 1 pA
+XNA2 SA XA VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XNB1 XB XB SB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XNB2 SB XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XNO1 NW XA SO VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times the branch, so NW moves about 6 pA; three in series keep the sink's own leakage off NW at ff_hot
+XNO2 SO XA SO2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XNO1
+XNO3 SO2 XA VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; as XNO1
+XNC1 PC XB SC VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XNC2 SC XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XPC PC PC VHIGH VHIGH sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; L = 2 um keeps its leakage floor under the branch current
+XPO NW PC VHIGH VHIGH sg13_lv_pmos w=0.45u l=2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times XPC, the slow-down path
 
 * speed-up comparator
-XCT2 TC VHIGH VHIGH VHIGH sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XC1 G TAP TC TC sg13_lv_pmos w=0.18u l=1u ng=1 as=0.061p ad=0.061p ps=1.04u pd=1.04u
-XC2 GD VIN TC TC sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD1 GD GD SD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCD2 SD GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCO1 G GD SG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCO2 SG GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCT2 TC VHIGH VHIGH VHIGH sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMT
+XC1 G TAP TC TC sg13_lv_pmos w=0.18u l=1u ng=1 as=0.061p ad=0.061p ps=1.04u pd=1.04u ; 1.2 times XC2, with the mirror gain puts the trip point a few mV of tap under the transconductor's
+XC2 GD VIN TC TC sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMA
+XCD1 GD GD SD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XCD2 SD GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XCO1 G GD SG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
+XCO2 SG GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
 
 * start device, on while VHIGH is under VIN
-XST G VHIGH VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XST G VHIGH VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; on only while VHIGH is under VIN, when the comparator has no supply
 
 * discharge switch
-XSW1 NW G SW1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSW2 SW1 G SW2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSW3 SW2 G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSW1 NW G SW1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; three minimum devices in series: a few nA at 0.3 V of gate, under a picoampere with the gate at VSS
+XSW2 SW1 G SW2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XSW1
+XSW3 SW2 G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XSW1
 
 .ends

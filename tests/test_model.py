@@ -265,27 +265,16 @@ def test_extract_regulated_full_speed_point_fails(slowed):
         model.extract(runs["no_load"], runs["light"], runs["heavy"], GRID, RINGS)
 
 
-def test_extract_ratio_above_the_line_fails():
-    print("checks: regulated at 1.96 VIN, above the 1.947 full-speed line, fails")
+@pytest.mark.parametrize("field, value, reason, case", [
+    ("vhigh", 1.96 * 0.30, "full-speed line", "regulated at 1.96 VIN, above the 1.947 full-speed line"),
+    ("frequency", 3400.0, "full speed", "a regulated run at 3400 Hz, above full speed"),
+    ("iin", 3.0, "draw", "a regulated draw above the full-speed one (beta below 0)"),
+])
+def test_extract_refuses_an_impossible_regulated_run(field, value, reason, case):
+    print(f"checks: {case} fails")
     no_load, light, heavy = regulated_runs()
-    no_load["vhigh"] = 1.96 * 0.30
-    with pytest.raises(MeasureError, match="full-speed line"):
-        model.extract(no_load, light, heavy, GRID, RINGS)
-
-
-def test_extract_ring_not_slowed_fails():
-    print("checks: a regulated run at 3400 Hz, above full speed, fails")
-    no_load, light, heavy = regulated_runs()
-    no_load["frequency"] = 3400.0
-    with pytest.raises(MeasureError, match="full speed"):
-        model.extract(no_load, light, heavy, GRID, RINGS)
-
-
-def test_extract_draw_rising_as_the_ring_slows_fails():
-    print("checks: a regulated draw above the full-speed one (beta below 0) fails")
-    no_load, light, heavy = regulated_runs()
-    no_load["iin"] = 3.0
-    with pytest.raises(MeasureError, match="draw"):
+    no_load[field] = value
+    with pytest.raises(MeasureError, match=reason):
         model.extract(no_load, light, heavy, GRID, RINGS)
 
 
