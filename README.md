@@ -159,7 +159,7 @@ Pass the tests (the blackbox view's read-in, pytest, the layout build and its ru
 make test
 ```
 
-Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make model` the model's OSDI library with OpenVAF, `make crossings` the crossing runs outside CI, `make photodiode` the start-up runs with a photodiode capacitance (it ends with an error, since signoff judges the 30 pF run against the 5 ms start-up row, which it misses; the datasheet reads its values), `make datasheet` the datasheet and its plots from the last `make test` and `make photodiode`, and `make tables` the sizing tables in `sizing/tables/`.
+Both create `.venv` from `requirements.txt` first (numpy, scipy, spicelib's raw reader, pytest, matplotlib, gdstk and KLayout's Python module). `make layout` builds the GDS of the drawn blocks, `make extract` their finger-merged extracted netlists, `make model` the model's OSDI library with OpenVAF, `make crossings` the crossing runs outside CI (every block's shortest bench and teadub_speed's), `make wiring` the table of extracted wiring above, `make photodiode` the start-up runs with a photodiode capacitance (it ends with an error, since signoff judges the 30 pF run against the 5 ms start-up row, which it misses; the datasheet reads its values), `make datasheet` the datasheet and its plots from the last `make test` and `make photodiode`, and `make tables` the sizing tables in `sizing/tables/`.
 
 `make lef` writes the macro's LEF abstract with Magic from its GDS into `build/lef/teadub.lef`, with each pin on its own metal and all other metal covered by obstructions (`make lef LEF_CELL=teadub_sc` does the same for a block). The pins are the ports of the cell's subcircuit in `ip/`, and any other label in the top cell (a probe point) stays under the obstruction. `make views` reads `ip/teadub.v`, the blackbox that a digital top level instantiates, with Icarus Verilog and Yosys.
 
