@@ -208,7 +208,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of e2e4fbd (the circuits and benches of db1be6c, whose `make test` the results above come from) with an empty HOME took 21 min 53 s of wall time on 8 cores, with exit code 0: teadub ends SIGNOFF OPEN with only the rows of `signoff/pending` open, teadub_speed ends SIGNOFF OPEN the same way, and the other five configurations end SIGNOFF PASS. Its spec values equal those of the checkout's run line for line. A `make photodiode` run shared the machine for part of that time. In that run, `signoff run signoff/teadub.toml` took most of the time (its rows 817 s, its four planted faults 136 s), teadub_speed's rows 44 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 0a36f3e (comments, tests and docs changed since) took 19 min 46 s with exit code 0 and the same spec values, on an otherwise idle machine. An earlier run on a clean clone of e2e4fbd (the circuits and benches of db1be6c, whose `make test` the results above come from) with an empty HOME took 21 min 53 s of wall time on 8 cores, with exit code 0: teadub ends SIGNOFF OPEN with only the rows of `signoff/pending` open, teadub_speed ends SIGNOFF OPEN the same way, and the other five configurations end SIGNOFF PASS. Its spec values equal those of the checkout's run line for line. A `make photodiode` run shared the machine for part of that time. In that run, `signoff run signoff/teadub.toml` took most of the time (its rows 817 s, its four planted faults 136 s), teadub_speed's rows 44 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
