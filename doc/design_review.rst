@@ -167,12 +167,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - tt, step from 0.1 to 2 nA with the photocurrent held at its 0.1 nA value: the doubler needs 5.7 nA at 2 nA, so VHIGH collapses and has no 2 nA value to settle to.
      - Breaks a budget of the plan.
      - The photocurrent is set at the 2 nA point and held through both steps; VIN is printed before and after each.
-     - The step bench (``tb/step.spice``), rows ``step_trough`` and ``step_overshoots``.
+     - The step bench (``tb/step.spice``), rows ``step_trough``, ``step_overshoots`` and ``mode_step_settle`` (VHIGH within 5 mV of its 2 nA value within 20 ring periods).
    * - LL3
      - tt, step to 2 nA with the ring at its slowest (1.64 ms a period): VHIGH can fall under 0.50 V within 0.4 to 0.9 ms, while one or two decisions a period react too late.
      - Breaks a budget of the plan.
-     - A comparator compares all the time and discharges NW through a switch at once; only the transconductor, a few picoamperes, moves NW up.
-     - Row ``step_trough``; the speed-up level printed by teadub_speed's bench (``fire``).
+     - A comparator compares all the time and discharges NW through a switch at once; only the transconductor, a few picoamperes, moves NW up. Its tail is 1.5 times the transconductor's, so that NW falls within a ring period; the plan's 0.15 ms is not reached (about 0.5 ms).
+     - Rows ``step_trough`` and ``mode_speedup`` (time from the step until NW falls under 0.35 V, listed in ``signoff/pending``); the speed-up level printed by teadub_speed's bench (``fire``).
    * - LL4
      - tt and ff_hot, start-up at 0.25 V, 0.1 nA, with teadub_speed stuck: every start-up row passes while the IP draws about 1 nA more.
      - Breaks the start-up requirement for the loop.
@@ -182,7 +182,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ff_hot, load steps across the edge of regulation: the loop acts there and reaches full speed only at 25 to 57 nA, with its upward path set by the wells' junction current.
      - Breaks a row of the specification.
      - Load steps between 0.1 and 100 nA both ways at ff_hot, 0.40 V, with VHIGH above 1.5 VIN throughout and at most two overshoots.
-     - Rows ``step_overshoots_hot`` and ``step_ratio_hot``.
+     - Rows ``step_overshoots_hot`` and ``step_ratio_hot``. A slow-down path strong enough for k 1.885 at ff_hot let ``step_ratio_hot`` fall to 1.40, so ``mode_k_hot`` stays listed (``doc/notes.md``).
 
 Status
 ------

@@ -37,8 +37,8 @@ XPC PC PC VHIGH VHIGH sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98
 XPO NW PC VHIGH VHIGH sg13_lv_pmos w=0.45u l=2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; three times XPC, the slow-down path
 
 * speed-up comparator
-XCT2 TC VHIGH VHIGH VHIGH sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMT
-XC1 G TAP TC TC sg13_lv_pmos w=0.18u l=1u ng=1 as=0.061p ad=0.061p ps=1.04u pd=1.04u ; 1.2 times XC2, with the mirror gain puts the trip point a few mV of tap under the transconductor's
+XCT2 TC VHIGH VHIGH VHIGH sg13_lv_pmos w=0.75u l=0.5u ng=2 as=0.255p ad=0.143p ps=2.11u pd=0.76u ; zero-VGS tail, 1.5 times XMT (about 3 pA at tt): G must rise by about 0.2 V into some 15 fF within a ring period of a load step, and each pA more costs the 20 pA draw budget
+XC1 G TAP TC TC sg13_lv_pmos w=0.16u l=1u ng=1 as=0.054p ad=0.054p ps=1.0u pd=1.0u ; 1.07 times XC2, which with the wider tail puts the trip point a few mV of tap under the transconductor's
 XC2 GD VIN TC TC sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XMA
 XCD1 GD GD SD VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1
 XCD2 SD GD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as XNA1

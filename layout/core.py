@@ -286,7 +286,7 @@ START_X = 23.0
 # input pairs: left x, widths and gate nodes, left device first
 SPEED_PAIRS = (
     (TL_PAIR_X, ("0.15u", "0.18u"), ("TAP", "VIN")),
-    (TC_PAIR_X, ("0.18u", "0.15u"), ("TAP", "VIN")),
+    (TC_PAIR_X, ("0.16u", "0.15u"), ("TAP", "VIN")),
 )
 
 # gate vias of the pairs: TAP rises to Metal3, VIN stays on Metal2 above it
@@ -420,11 +420,11 @@ def speed_vhigh_well(top):
     place(top, device("pmos", w="0.45u", l="2u", ng=1), x, y)
     place(top, device("pmos", w="0.15u", l="2u", ng=1), x - 0.03, y + 0.9)
     place(top, device("pmos", w="0.5u", l="0.5u", ng=1), x + 1.5, y + 1.85)
-    place(top, device("pmos", w="0.5u", l="0.5u", ng=1), x + 2.38, y + 1.85)
+    place(top, device("pmos", w="0.75u", l="0.5u", ng=2), x + 2.9, y + 1.85)
 
     # Keep the well under 3 um tall: a wider well grows a generated nBuLay
     # that notches the tap's own under NBL.a.
-    rect(top, "NWell", x - 0.34, y - 0.31, x + 4.04, y + 2.66)
+    rect(top, "NWell", x - 0.34, y - 0.31, x + 5.27, y + 2.66)
     rect(top, "pSD", x - 0.21, y - 0.3, x + 2.89, y + 1.6)
 
     # join the XPO and XPC gates and tie them to XPC's drain (PC)
@@ -439,11 +439,17 @@ def speed_vhigh_well(top):
     # take XPO's drain (NW) up to Metal2
     jumper(top, x + 0.15, y + 0.225)
 
-    # tie the XMT and XCT2 gates to their shared source
-    for gate in (x + 2.09, x + 2.97):
-        rect(top, "GatPoly", gate - 0.25, y + 2.53, gate + 0.25, y + 2.88)
-        box(top, "Cont", gate, y + 2.73, 0.16, 0.16)
-    rect(top, "Metal1", x + 1.96, y + 2.6, x + 3.1, y + 2.86)
+    # Tie the XMT and XCT2 gates to the VHIGH column. XCT2's fingers are
+    # 0.375 um, so it sits apart from XMT and its gate ties sit lower.
+    rect(top, "GatPoly", x + 1.84, y + 2.53, x + 2.34, y + 2.88)
+    box(top, "Cont", x + 2.09, y + 2.73, 0.16, 0.16)
+    rect(top, "Metal1", x + 1.96, y + 2.6, x + 2.64, y + 2.86)
+    for gate in (x + 3.49, x + 4.37):
+        rect(top, "GatPoly", gate - 0.25, y + 2.405, gate + 0.25, y + 2.755)
+        box(top, "Cont", gate, y + 2.6, 0.16, 0.16)
+    rect(top, "Metal1", x + 2.45, y + 2.47, x + 4.89, y + 2.73)
+    for source in (x + 3.05, x + 4.81):
+        rect(top, "Metal1", source - 0.08, y + 2.2, source + 0.08, y + 2.73)
 
     # collect the VHIGH sources and the tap on one Metal1 column
     rect(top, "Metal1", x + 2.45, y, x + 2.64, y + 2.86)
@@ -454,7 +460,7 @@ def speed_vhigh_well(top):
 
     # lift the tails TL and TC
     stack(top, x + 1.65, y + 2.1, 1, 4)
-    stack(top, x + 3.41, y + 2.1, 1, 3)
+    stack(top, x + 3.93, y + 2.05, 1, 3)
 
 
 def speed_start(top):
@@ -536,9 +542,9 @@ def speed_wires(top):
     tail_y = VHIGH_WELL_Y + 2.1
     row(top, "Metal4", tail_y, VHIGH_WELL_X + 1.65, TL_PAIR_X + 1.59)
     column(top, "Metal4", TL_PAIR_X + 1.59, tail_y, PAIR_Y + 0.15)
-    column(top, "Metal3", VHIGH_WELL_X + 3.41, tail_y, 5.5, width=0.4)
-    stack(top, VHIGH_WELL_X + 3.41, 5.5, 3, 4)
-    row(top, "Metal4", 5.5, VHIGH_WELL_X + 3.41, TC_PAIR_X + 1.59)
+    column(top, "Metal3", VHIGH_WELL_X + 3.93, tail_y, 5.5, width=0.4)
+    stack(top, VHIGH_WELL_X + 3.93, 5.5, 3, 4)
+    row(top, "Metal4", 5.5, VHIGH_WELL_X + 3.93, TC_PAIR_X + 1.59)
     column(top, "Metal4", TC_PAIR_X + 1.59, 5.5, PAIR_Y + 0.15)
 
     # TAP from the divider and both caps to the pair gates

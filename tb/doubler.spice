@@ -9,7 +9,7 @@
 .include tb/photodiode.spice
 
 .param vdd=0.30 iload=2n
-.param settle=16 hold=9
+.param settle=24 hold=9
 
 * photodiode into the VIN pin, on the servo
 vtarget target 0 {vdd}

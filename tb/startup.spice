@@ -37,8 +37,9 @@ xload sink 0 load_sink iload={iload}
 * period counts
 bphase phase 0 v = v(xdut.a1) / v(target)
 xprobe phase probed period_count periods=4
-xwindow phase window period_count periods=9
-xhold phase hold period_count periods=12
+xwindow phase window period_count periods=20
+xhold phase hold period_count periods=24
+xreference phase reference_done period_count periods=33
 xend phase done period_count periods={extent}
 
 * near the operating point for the first run, all at 0 V for the second
@@ -72,16 +73,20 @@ set period = $&period
 echo "probe_period = $&period"
 delete all
 
-* find the photocurrent that holds VIN under load
+* Find the photocurrent that holds VIN under load, as the doubler bench
+* does: 24 periods on the servo, then 9 at the held photocurrent, whose NW
+* is the reference for NW once settled after the start-up.
 alter vperiod dc = $period
 alter vbase dc = $draw
 alter vgain dc = $soft
-stop when v(hold) > 0.5
+stop when v(reference_done) > 0.5
 tran 10n 100 0 $step_limit
 let final = length(time) - 1
 let iheld = v(xservo.sum)[final] / v(xservo.span)[final]
 set held = $&iheld
 echo "iph_held = $&iheld"
+set filetype=binary
+write reference.raw v(xdut.nw) v(xdut.a1) v(target) v(hold)
 delete all
 
 * start from 0 V, and run four times longer until VHIGH has settled

@@ -76,7 +76,7 @@ stop when v(done) > 0.5
 tran 10n 100 0 $step_limit
 
 set filetype=binary
-write step.raw v(vin) v(vhigh) v(xdut.a1) v(target) v(hold) v(heavy)
+write step.raw v(vin) v(vhigh) v(xdut.a1) v(target) v(hold) v(xdut.nw) v(heavy)
 .endc
 
 .end

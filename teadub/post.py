@@ -17,6 +17,9 @@ PG_FLOOR = 0.34
 STEP_BAND = 5e-3
 STEP_TAIL = 5
 
+# NW under this level runs ring_lo near full speed again after a step to heavy
+NW_FAST = 0.35
+
 
 def _emit(name, value):
     # a count or figure of exactly zero prints as 0, never -0
@@ -78,6 +81,17 @@ def doubler(folder):
             _emit(name, value)
 
 
+def reference_nw(path):
+    """NW's average over the whole periods of a reference run's hold."""
+    time, vec = read(path, ["v(xdut.nw)", "v(xdut.a1)", "v(target)", "v(hold)"])
+    held = np.nonzero(vec["v(hold)"] > 0.5)[0]
+    if len(held) == 0:
+        raise MeasureError(f"{path.name}: the reference run never reached its hold")
+    start, stop, _ = measure.whole_periods(
+        time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
+    return measure.average(time, vec["v(xdut.nw)"], start, stop)
+
+
 def startup(folder):
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
     names = ["v(vin)", "v(vhigh)", "v(pg)", "v(xdut.a1)", "v(target)", "v(xdut.nw)"] + plates
@@ -97,6 +111,7 @@ def startup(folder):
     # NW before VHIGH first reaches 90%, and once settled
     nw_early = float(np.max(nw[time <= t90]))
     nw_final = measure.average(time, nw, edges[-11], edges[-1])
+    nw_reference = reference_nw(folder / "reference.raw")
 
     # detector during the ramp
     false_count = measure.false_asserts(time, vhigh, pg, PG_FLOOR)
@@ -116,6 +131,8 @@ def startup(folder):
     _emit("ratio_final", final / vin_final)
     _emit("nw_early", nw_early)
     _emit("nw_final", nw_final)
+    _emit("nw_reference", nw_reference)
+    _emit("nw_match", abs(nw_final - nw_reference))
     _emit("periods", len(edges) - 1)
 
 
@@ -134,7 +151,7 @@ def _segment(time, edges, start, stop, name):
 
 def step_figures(folder):
     """Figures of one load-step run, from its raw file."""
-    names = ["v(vin)", "v(vhigh)", "v(xdut.a1)", "v(target)", "v(hold)", "v(heavy)"]
+    names = ["v(vin)", "v(vhigh)", "v(xdut.a1)", "v(target)", "v(hold)", "v(heavy)", "v(xdut.nw)"]
     time, vec = read(folder / "step.raw", names)
     vin, vhigh, target = vec["v(vin)"], vec["v(vhigh)"], vec["v(target)"][-1]
 
@@ -176,6 +193,7 @@ def step_figures(folder):
     under_heavy = after_step & (time <= to_light[1])
     if np.any(vin[after_step] <= 0):
         raise MeasureError("VIN reaches 0 V after the step")
+    delay = speedup_delay(time, vec["v(xdut.nw)"], to_heavy[0], to_light[1])
 
     return {
         "trough": float(np.min(vhigh[under_heavy])),
@@ -184,12 +202,24 @@ def step_figures(folder):
         "overshoots_to_light": down,
         "ratio_min": float(np.min(vhigh[after_step] / vin[after_step])),
         "settle_periods": measure.settling_periods(series[1], levels[1], STEP_BAND),
+        "speedup_delay": delay * 1e3,
         "vin_light_before": vin_levels[0],
         "vin_heavy": vin_levels[1],
         "vin_light_after": vin_levels[2],
         "vhigh_heavy": levels[1],
         "vhigh_light": levels[2],
     }
+
+
+def speedup_delay(time, nw, step, stop):
+    """Time from the step to heavy until NW first falls under NW_FAST, 0 if it is already under."""
+    if np.interp(step, time, nw) < NW_FAST:
+        return 0.0
+    falls = measure.crossings(time, nw, NW_FAST, "fall")
+    falls = falls[(falls > step) & (falls < stop)]
+    if len(falls) == 0:
+        raise MeasureError(f"NW stays above {NW_FAST} V through the heavy load")
+    return float(falls[0] - step)
 
 
 def step(folder):

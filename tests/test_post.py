@@ -61,6 +61,45 @@ def test_startup_known(simulate):
     assert figures["nw_early"] == pytest.approx(0.012, abs=1e-4)
     assert figures["nw_final"] == pytest.approx(0.25, abs=1e-4)
     assert figures["ratio_final"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["nw_reference"] == pytest.approx(0.20, abs=1e-4)
+    assert figures["nw_match"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_startup_reference_above(simulate):
+    print("checks: a reference NW above the settled one gives the same match")
+    code, figures, error = post("startup", simulate("startup_known.spice", refshift=0.05))
+    print(figures)
+    assert code == 0, error
+    assert figures["nw_reference"] == pytest.approx(0.30, abs=1e-4)
+    assert figures["nw_match"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_startup_missing_reference_fails(simulate):
+    print("checks: a start-up run without its reference raw file fails")
+    folder = simulate("startup_known.spice")
+    (folder / "reference.raw").unlink()
+    code, figures, error = post("startup", folder)
+    print(error.strip())
+    assert code != 0 and "reference.raw" in error
+
+
+def test_startup_garbled_reference_fails(simulate):
+    print("checks: a truncated reference raw file fails")
+    folder = simulate("startup_known.spice")
+    raw = folder / "reference.raw"
+    raw.write_bytes(raw.read_bytes()[:-1000])
+    code, figures, error = post("startup", folder)
+    print(error.strip())
+    assert code != 0 and "bytes of data" in error
+
+
+def test_startup_reference_without_hold_fails(simulate):
+    print("checks: a reference run that never holds fails")
+    folder = rerun(simulate("startup_known.spice"), "startup_known.spice",
+                   "pwl(0 0 5m 0 5.001m 1)", "pwl(0 0 15m 0)")
+    code, figures, error = post("startup", folder)
+    print(error.strip())
+    assert code != 0 and "never reached its hold" in error
 
 
 def test_startup_unsettled_fails(simulate):
@@ -83,10 +122,10 @@ def rerun(folder, deck, old, new):
     return folder
 
 
-@pytest.mark.parametrize("bench", ["doubler", "startup"])
+@pytest.mark.parametrize("bench", ["doubler", "startup", "step"])
 def test_missing_nw_fails(simulate, bench):
     print(f"checks: a {bench} run without NW fails")
-    folder = rerun(simulate(f"{bench}_known.spice"), f"{bench}_known.spice", " v(xdut.nw)\n", "\n")
+    folder = rerun(simulate(f"{bench}_known.spice"), f"{bench}_known.spice", " v(xdut.nw)", "")
     code, figures, error = post(bench, folder)
     print(error.strip())
     assert code != 0 and "xdut.nw" in error
@@ -107,6 +146,7 @@ def test_step_known(simulate):
     assert figures["vin_light_after"] == pytest.approx(0.34, abs=1e-4)
     assert figures["vhigh_heavy"] == pytest.approx(0.56, abs=5e-4)
     assert figures["vhigh_light"] == pytest.approx(0.64, abs=5e-4)
+    assert figures["speedup_delay"] == pytest.approx(0.2813, rel=0.01)
 
 
 def test_step_worst_in_either_order(simulate):
@@ -128,6 +168,21 @@ def test_step_ripple_does_not_count(simulate):
     assert code == 0, error
     assert figures["overshoots"] == 0
     assert figures["trough"] == pytest.approx(0.56 - 0.0125, abs=1e-3)
+
+
+def test_step_nw_already_low(simulate):
+    print("checks: NW already under 0.35 V at the step gives a speed-up delay of 0")
+    code, figures, error = post("step", simulate("step_known.spice", nwtop=0.30))
+    print(figures)
+    assert code == 0, error
+    assert figures["speedup_delay"] == 0
+
+
+def test_step_nw_never_falls_fails(simulate):
+    print("checks: NW that stays above 0.35 V through the heavy load fails")
+    code, figures, error = post("step", simulate("step_known.spice", nwfloor=0.40))
+    print(error.strip())
+    assert code != 0 and "NW stays above" in error
 
 
 def test_step_swapped_direction_fails(simulate):

@@ -7,8 +7,11 @@
 * crossing are 37.1, 16.7 and 7.5 mV and then 3.4 mV, so 3 overshoots beyond
 * 5 mV. Otherwise it answers as 80 mV exp(-t / 0.5 ms), with no overshoot,
 * and its period averages stay within 5 mV from the 15th period on. RIPPLE
-* adds a sawtooth of that peak-to-peak size, five to a ring period.
-.param ringheavy=1 ringlight=0 ripple=0 vinlevel=0.30 flip=0
+* adds a sawtooth of that peak-to-peak size, five to a ring period. NW
+* sits at NWTOP and falls from 6.1 ms at NWTOP / 0.5 ms to NWFLOOR, so with
+* 0.55 V it crosses 0.35 V at 6.2818 ms, 0.2813 ms after the step to heavy
+* (its edge's midpoint at 6.0005 ms).
+.param ringheavy=1 ringlight=0 ripple=0 vinlevel=0.30 flip=0 nwtop=0.55 nwfloor=0
 vtarget target 0 0.3
 vphase xdut.a1 0 pulse(0 0.3 5u 1u 1u 48u 100u)
 vhold hold 0 pwl(0 0 1m 0 1.001m 1)
@@ -20,10 +23,11 @@ bvhigh vhigh 0 v = (time < 2m ? 0.56 :
 + time < 10m ? 0.56 + 0.08 * ({ringheavy} > 0 ? exp(-(time - 6m) / 0.625m) * cos(6.283185307 * (time - 6m) / 1m) : exp(-(time - 6m) / 0.5m)) :
 + 0.64 - 0.08 * ({ringlight} > 0 ? exp(-(time - 10m) / 0.625m) * cos(6.283185307 * (time - 10m) / 1m) : exp(-(time - 10m) / 0.5m)))
 + + {ripple} * (time / 20u - floor(time / 20u) - 0.5)
+bnw xdut.nw 0 v = time < 6.1m ? {nwtop} : max({nwfloor}, {nwtop} * (1 - (time - 6.1m) / 0.5m))
 .control
 set num_threads=1
 tran 1u 14m
 set filetype=binary
-write step.raw v(vin) v(vhigh) v(xdut.a1) v(target) v(hold) v(heavy)
+write step.raw v(vin) v(vhigh) v(xdut.a1) v(target) v(hold) v(xdut.nw) v(heavy)
 .endc
 .end

@@ -22,7 +22,7 @@ Teadub is a self-oscillating voltage doubler for IHP SG13G2. It takes 0.25 to 0.
              └──────────────────────────────────────────────────────────┘
 ```
 
-ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive. Each PMOS feedback device of ring_hi sits in an n-well tied to VIN, and the forward body bias speeds the ring. In ring_lo those wells form the net NW, which the light-load control (teadub_speed) drives. At heavy load, at start-up and at ss_cold NW sits at VSS and ring_lo runs at full speed. When the load is light, VHIGH rises above k VIN (k about 1.87), and teadub_speed raises NW toward VHIGH, which slows ring_lo and with it every switching loss of sc and ring_hi. teadub_speed compares 8/15 of VHIGH, from a divider of 15 equal leakage elements, with VIN. A transconductor of a few picoamperes moves NW either way and averages VHIGH's ripple, and a comparator on the same inputs discharges NW at once through a switch when VHIGH falls a few millivolts further, as it does after a load step. The mode needs no pin and no bias.
+ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom plate B_k of sc has its own driver, a series PMOS pair to VIN and a series NMOS pair to VSS gated by the neighbouring phases, so the plate charge never flows through a DLS stage. The top plates T_k are also the nodes of ring_hi, which runs between VIN and VHIGH, and each carries a CTS pair to VIN and one to VHIGH gated by the neighbouring top plates. The DLS feedback strength is set by channel length alone: SG13G2 has one threshold per voltage class, and its reverse short-channel effect makes a long NMOS pass more current at zero gate drive. Each PMOS feedback device of ring_hi sits in an n-well tied to VIN, and the forward body bias speeds the ring. In ring_lo those wells form the net NW, which the light-load control (teadub_speed) drives. At heavy load, at start-up and at ss_cold NW sits at VSS and ring_lo runs at full speed. When the load is light, VHIGH rises above k VIN (k about 1.87), and teadub_speed raises NW toward VHIGH, which slows ring_lo and with it every switching loss of sc and ring_hi. teadub_speed compares 8/15 of VHIGH, from a divider of 15 equal leakage elements, with VIN. A transconductor lifts NW by a few picoamperes, nearly the same at any k because its mirrors sit at their leakage floors, and a comparator on the same inputs sets k: its output rests between the rails, so the switch it drives passes the balance of that current, and after a load step it discharges NW through the switch in about half a millisecond. The mode needs no pin and no bias.
 
 ## Results
 
@@ -96,7 +96,7 @@ Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot
 
 ![teadub](doc/img/teadub.png)
 
-The macro is 357.2 x 98.5 um (35,181 um2, `signoff run signoff/teadub_macro.toml`, LVS figure). sc's capacitor array fills the top, with its switch row and the bottom-plate driver cluster along its lower edge. ring_lo sits under the driver cluster, so each phase runs a few micrometres of Metal2 up to the drivers' gate drops, and ring_hi sits to its left, each of its top plates rising on one Metal2 wire to its rail in sc. pgood sits over C_store. teadub_speed sits right of ring_lo's rail risers, in an area of 25 x 21.1 um that is kept free for the final speed control, and takes ring_lo's VSS and VIN rails straight on and VHIGH from sc's rail. Its first cut is the discharge switch XSW alone (4.3 x 21.1 um). The area is over the 0.033 mm2 budget by 6.6%, because ring_lo (21.6 um tall) has no other place than under the driver cluster (`doc/notes.md`).
+The macro is 357.2 x 98.5 um (35,181 um2, `signoff run signoff/teadub_macro.toml`, LVS figure). sc's capacitor array fills the top, with its switch row and the bottom-plate driver cluster along its lower edge. ring_lo sits under the driver cluster, so each phase runs a few micrometres of Metal2 up to the drivers' gate drops, and ring_hi sits to its left, each of its top plates rising on one Metal2 wire to its rail in sc. pgood sits over C_store. teadub_speed (25.2 x 21.1 um, 532 um2) sits right of ring_lo's rail risers, in the band under sc that was empty, and takes ring_lo's VSS and VIN rails straight on and VHIGH from sc's rail. The area is over the 0.033 mm2 budget by 6.6%, because ring_lo (21.6 um tall) has no other place than under the driver cluster (`doc/notes.md`).
 
 | Pin | Metal | Position (um, from the macro's lower left corner) | Edge |
 |---|---|---|---|
@@ -180,7 +180,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 |---|---|---|
 | doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz), nw and nw_span (NW's average and span over the hold, V), ripple (VHIGH peak to peak, V) |
 | startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final |
-| step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods, VIN before and after each step; photocurrent held at the heavy load's value |
+| step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods, speedup_delay (ms from the step to heavy until NW falls under 0.35 V), VIN before and after each step; photocurrent held at the heavy load's value |
 | speed | `tb/speed.spice` (teadub_speed on ring_lo's wells) | level and fire (VHIGH / VIN where NW rises through half of VHIGH on a rising ramp, and falls under 50 mV on a falling one), draw and draw_low (pA from VHIGH at 1.87 and 1.56 VIN), nw_low (V) |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
 | ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
@@ -188,7 +188,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
 | model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, k, i_int, i_0, beta and the ring grid), regulated, NW in each doubler run, the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 25 periods from near the operating point: 16 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
 The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the full-speed loads carry (2 - k) VIN on 20 pF and twice that per full-speed ring period, and otherwise 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 
@@ -202,7 +202,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 |---|---|---|
 | small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.451 V) and model_vhigh (9.78%), two entries |
 | wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
-| swapped_inputs | the gates of teadub_speed's transconductor pair swapped, in the schematic and the layout script | mode_k (1.8586 against at least 1.86), by a small margin: with the transconductor reversed, the comparator and the reversed transconductor hold VHIGH near the comparator's level instead |
+| swapped_inputs | the gates of teadub_speed's comparator pair swapped, in the schematic and the layout script | mode_k (FAULT_K against at least 1.86), by a small margin: the reversed comparator still balances the transconductor's fixed slow-down current, a little under k |
 | cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
 | swapped_phase_drop | in the macro, A4's jog taken to a gate drop of A1 | LVS of teadub_macro |
 
