@@ -94,13 +94,13 @@ def regulated_loads(k, vin, frequency):
     return light, REGULATED_HEAVY_FACTOR * light
 
 
-def well_level(folder):
-    """NW's average over a doubler run's hold window, in whole ring periods."""
+def well_level(folder, raw="doubler.raw"):
+    """NW's average over a run's hold window, in whole ring periods."""
     names = ["v(xdut.nw)", "v(hold)", "v(xdut.a1)", "v(target)"]
-    time, vec = read(folder / "doubler.raw", names)
+    time, vec = read(folder / raw, names)
     held = np.nonzero(vec["v(hold)"] > 0.5)[0]
     if len(held) == 0:
-        raise MeasureError(f"{folder.name}: the run never reached its hold window")
+        raise MeasureError(f"{folder.name}/{raw}: the run never reached its hold window")
     start, stop, _ = measure.whole_periods(
         time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
     return measure.average(time, vec["v(xdut.nw)"], start, stop)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 from .rawfile import MeasureError, read
 
 VIN_TOLERANCE = 2e-3
@@ -81,17 +81,6 @@ def doubler(folder):
             _emit(name, value)
 
 
-def reference_nw(path):
-    """NW's average over the whole periods of a reference run's hold."""
-    time, vec = read(path, ["v(xdut.nw)", "v(xdut.a1)", "v(target)", "v(hold)"])
-    held = np.nonzero(vec["v(hold)"] > 0.5)[0]
-    if len(held) == 0:
-        raise MeasureError(f"{path.name}: the reference run never reached its hold")
-    start, stop, _ = measure.whole_periods(
-        time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
-    return measure.average(time, vec["v(xdut.nw)"], start, stop)
-
-
 def startup(folder):
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
     names = ["v(vin)", "v(vhigh)", "v(pg)", "v(xdut.a1)", "v(target)", "v(xdut.nw)"] + plates
@@ -111,7 +100,7 @@ def startup(folder):
     # NW before VHIGH first reaches 90%, and once settled
     nw_early = float(np.max(nw[time <= t90]))
     nw_final = measure.average(time, nw, edges[-11], edges[-1])
-    nw_reference = reference_nw(folder / "reference.raw")
+    nw_reference = model.well_level(folder, "reference.raw")
 
     # detector during the ramp
     false_count = measure.false_asserts(time, vhigh, pg, PG_FLOOR)

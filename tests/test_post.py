@@ -83,16 +83,6 @@ def test_startup_missing_reference_fails(simulate):
     assert code != 0 and "reference.raw" in error
 
 
-def test_startup_garbled_reference_fails(simulate):
-    print("checks: a truncated reference raw file fails")
-    folder = simulate("startup_known.spice")
-    raw = folder / "reference.raw"
-    raw.write_bytes(raw.read_bytes()[:-1000])
-    code, figures, error = post("startup", folder)
-    print(error.strip())
-    assert code != 0 and "bytes of data" in error
-
-
 def test_startup_reference_without_hold_fails(simulate):
     print("checks: a reference run that never holds fails")
     folder = rerun(simulate("startup_known.spice"), "startup_known.spice",
@@ -216,12 +206,13 @@ def test_step_missing_vector_fails(simulate):
     assert code != 0 and "v(heavy)" in error
 
 
-def test_step_garbled_raw_fails(simulate):
-    print("checks: a truncated step raw file fails")
-    folder = simulate("step_known.spice")
-    raw = folder / "step.raw"
-    raw.write_bytes(raw.read_bytes()[:-1000])
-    code, figures, error = post("step", folder)
+@pytest.mark.parametrize("bench, raw", [("step", "step.raw"), ("startup", "reference.raw")])
+def test_garbled_raw_fails(simulate, bench, raw):
+    print(f"checks: a truncated {raw} fails the {bench} post")
+    folder = simulate(f"{bench}_known.spice")
+    path = folder / raw
+    path.write_bytes(path.read_bytes()[:-1000])
+    code, figures, error = post(bench, folder)
     print(error.strip())
     assert code != 0 and "bytes of data" in error
 

@@ -26,24 +26,24 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from `make test` in the checkout of db1be6c (the run of 2026-12-24 21:02 UTC, which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
+Every figure below comes from `make test` in the checkout of f6f3073 (the run of 2026-12-25 00:20 UTC, which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | VHIGH at 300 mV, 2 nA | at least 0.54 V | 0.554 V | tt | extracted macro | met |
-| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.881 and 1.868 (tt), 1.568 and 1.648 (ss_cold), 1.858 and 1.918 (ff_hot) | all | extracted macro | met |
-| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.864 to 1.924 (tt), 1.550 to 1.582 (ss_cold) | tt, ss_cold | extracted macro | met |
-| Start-up at 300 mV, 2 nA | at most 5 ms | 4.28 ms | tt | extracted macro | met |
-| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 8.73 ms (tt), 220.8 ms (ss_cold), 0.21 ms (ff_hot) | all | extracted macro | met, but at tt the start-up settles with VIN sagged (mode_startup_k below) |
-| PG assertion during start-up | 0.34 to 0.50 V | 0.462 V | tt | extracted macro | met |
+| VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.881 and 1.872 (tt), 1.568 and 1.648 (ss_cold), 1.858 and 1.921 (ff_hot) | all | extracted macro | met |
+| VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.867 to 1.923 (tt), 1.558 to 1.588 (ss_cold) | tt, ss_cold | extracted macro | met |
+| Start-up at 300 mV, 2 nA | at most 5 ms | 4.27 ms | tt | extracted macro | met |
+| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 8.72 ms (tt), 220.5 ms (ss_cold), 0.17 ms (ff_hot) | all | extracted macro | met, but at tt the start-up settles with VIN sagged (mode_startup_k below) |
+| PG assertion during start-up | 0.34 to 0.50 V | 0.461 V | tt | extracted macro | met |
 | PG asserted below 0.34 V during start-up | 0 | 0 | all | extracted macro | met |
-| Top-plate swing once settled | at least 0.9 | 1.717 (tt), 1.997 (ss_cold), 1.163 (ff_hot) | all | extracted macro | met |
-| Input quiescent current | at most 2 nA | 0.756 nA | tt | extracted macro | met |
-| Efficiency at 2 nA | at least 50% (stretch 60%) | 67.7% | tt | extracted macro | met |
+| Top-plate swing once settled | at least 0.9 | 1.715 (tt), 1.999 (ss_cold), 1.164 (ff_hot) | all | extracted macro | met |
+| Input quiescent current | at most 2 nA | 0.760 nA | tt | extracted macro | met |
+| Efficiency at 2 nA | at least 50% (stretch 60%) | 66.6% | tt | extracted macro | met |
 | PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.455 V | all | extracted detector | met |
 | PG hysteresis | at least 20 mV | 62.0 to 111.6 mV | all | extracted detector | met |
 | PG threshold and hysteresis, 10 mismatch samples | as above | 0.385 to 0.467 V, 61.5 to 92.2 mV | tt | extracted detector | met |
-| Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.74% | tt | model against extracted macro | met |
+| Model VHIGH against the transistors at 300 mV, 2 nA | within 3% | 0.52% | tt | model against extracted macro | met |
 | ring_hi alone on its plates, VHIGH 0.1 V above VIN | at least 0.9 | 0.910 (ff_hot, 0.25 V, worst) | all | extracted blocks | met |
 | Macro ratio at 0.25 V, 0.1 nA (teadub_macro) | at least 1.5 | 1.568 (ss_cold) to 1.881 (tt) | all | extracted macro | met |
 
@@ -51,44 +51,47 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Regulated k at 0.30 V, 0.1 nA (mode_k) | 1.86 to 1.88 | 1.861 | tt | extracted macro | met |
-| k at 0.25 and 0.40 V (mode_k_ends) | 1.84 to 1.90 | 1.881 and 1.868 | tt | extracted macro | met |
-| k at 0.40 V (mode_k_hot) | at most 1.90 | 1.918 | ff_hot | extracted macro | missed, pending |
-| Input current with no load (mode_iq) | at most 0.8 nA | 0.756 nA (1.83 nA before the mode) | tt | extracted macro | met |
-| Efficiency at 0.1 nA (mode_efficiency) | at least 17.5% | 19.2% (9.6% before the mode) | tt | extracted macro | met |
-| Input current at 0.40 V, 0.1 nA (mode_input_hot) | at most 40 nA | 43.6 nA (78.4 nA before the mode) | ff_hot | extracted macro | missed, pending |
-| VHIGH ripple and NW span at 0.1 nA (mode_ripple, mode_nw_span) | at most 25 mV and 50 mV | 23.0 mV and 26.3 mV | tt | extracted macro | met |
-| NW before VHIGH reaches 90% in the start-up at 0.25 V (startup_nw_early, locked) | at most 20 mV | 16.4 mV (tt), 68.8 mV (ss_cold), 23.4 mV (ff_hot) | all | extracted macro | missed at ss_cold and ff_hot, pending |
+| Regulated k at 0.30 V, 0.1 nA (mode_k) | 1.86 to 1.88 | 1.863 | tt | extracted macro | met |
+| k at 0.25 and 0.40 V (mode_k_ends) | 1.84 to 1.90 | 1.881 and 1.872 | tt | extracted macro | met |
+| k at 0.40 V (mode_k_hot) | at most 1.90 | 1.921 | ff_hot | extracted macro | missed, pending |
+| Input current with no load (mode_iq) | at most 0.8 nA | 0.760 nA (1.83 nA before the mode) | tt | extracted macro | met |
+| Efficiency at 0.1 nA (mode_efficiency) | at least 17.5% | 19.1% (9.6% before the mode) | tt | extracted macro | met |
+| Input current at 0.40 V, 0.1 nA (mode_input_hot) | at most 40 nA | 45.5 nA (78.4 nA before the mode) | ff_hot | extracted macro | missed, pending |
+| VHIGH ripple and NW span at 0.1 nA (mode_ripple, mode_nw_span) | at most 25 mV and 50 mV | 22.8 mV and 26.7 mV | tt | extracted macro | met |
+| NW before VHIGH reaches 90% in the start-up at 0.25 V (startup_nw_early, locked) | at most 20 mV | 16.4 mV (tt), 67.4 mV (ss_cold), 15.2 mV (ff_hot) | all | extracted macro | missed at ss_cold, pending |
 | Ratio once settled after start-up (startup_engaged, locked) | at most 1.90 | 1.335 | tt | extracted macro | met (on a start-up that settles with VIN sagged) |
-| Ratio once settled after start-up (mode_startup_k) | 1.84 to 1.90 | 1.335 (tt), 1.749 (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
-| Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.496 V | tt | extracted macro | missed, pending |
+| Ratio once settled after start-up (mode_startup_k) | 1.84 to 1.90 | 1.335 (tt), 1.741 (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
+| NW once settled after start-up against its level in the hold from near the operating point (mode_startup_nw) | within 30 mV | 435 mV (tt), 165 mV (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
+| Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.517 V | tt | extracted macro | met |
+| NW under 0.35 V after that step (mode_speedup) | within 0.15 ms | 0.49 ms | tt | extracted macro | missed, pending |
+| VHIGH within 5 mV of its 2 nA value after that step (mode_step_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
 | Overshoots after the steps (step_overshoots, step_overshoots_hot, locked) | at most 2 | 1 (tt), 1 (ff_hot) | tt, ff_hot | extracted macro | met |
-| Lowest VHIGH / VIN through the hot steps (step_ratio_hot, locked) | at least 1.5 | 1.585 | ff_hot | extracted macro | met |
-| Decision level of teadub_speed alone (speed_level, speed_level_hot) | 1.84 to 1.90, at most 1.90 at ff_hot | 1.886 (tt), 1.925 (ff_hot) | tt, ff_hot | extracted block | met at tt, missed at ff_hot, pending |
-| teadub_speed's draw from VHIGH (speed_draw_cold, speed_draw, speed_draw_hot) | 5 pA, 20 pA, 1 nA | 0.43 pA (1.56 VIN, ss_cold), 17.0 pA and 751 pA (1.87 VIN, tt and ff_hot) | all | extracted block | met |
-| NW with VHIGH at 1.56 VIN (speed_full) | at most 20 mV | 4.6 mV worst (ss_cold) | all | extracted block | met |
+| Lowest VHIGH / VIN through the hot steps (step_ratio_hot, locked) | at least 1.5 | 1.638 | ff_hot | extracted macro | met |
+| Decision level of teadub_speed alone (speed_level, speed_level_hot) | 1.84 to 1.90, at most 1.90 at ff_hot | 1.891 (tt), 1.947 (ff_hot) | tt, ff_hot | extracted block | met at tt, missed at ff_hot, pending |
+| teadub_speed's draw from VHIGH (speed_draw_cold, speed_draw, speed_draw_hot) | 5 pA, 20 pA, 1 nA | 0.47 pA (1.56 VIN, ss_cold), 18.6 pA and 825 pA (1.87 VIN, tt and ff_hot) | all | extracted block | met |
+| NW with VHIGH at 1.56 VIN (speed_full) | at most 20 mV | 3.6 mV worst (ss_cold) | all | extracted block | met |
 
-At the crossings outside the three corners (`make crossings`, schematic), teadub_speed fails at fs, 0.25 V: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.1 nA is 1.458, under the specification's 1.5. The start-up at tt, 0.25 V, 0.1 nA settles with VIN at about 0.17 V, because the photocurrent that holds 0.25 V at the regulated point is less than the full-speed ring draws on its way up. Both are open, in `signoff/pending`, and described in `doc/notes.md`.
+At the crossings outside the three corners (`make crossings`, schematic), teadub_speed fails at fs, 0.25 V: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.1 nA was 1.458, under the specification's 1.5 (NW 0.384 V in the speed bench after the comparator's tail was widened). The start-up at tt, 0.25 V, 0.1 nA settles with VIN at about 0.17 V, because the photocurrent that holds 0.25 V at the regulated point is less than the full-speed ring draws on its way up. The IP without the mode sits in the same state at that light, and leaving it would need the ring slowed while VHIGH is still under k VIN, which the locked start-up row on NW forbids. Both are open, in `signoff/pending`, and described in `doc/notes.md`.
 
 The doubler bench also prints the ring frequency, the VHIGH trough, the lowest top-plate level relative to VIN (plate_low) and NW's average, here from the same run on the extracted macro:
 
 | Corner, VIN, load | Ring | VHIGH average | VHIGH trough | plate_low | Input current | NW |
 |---|---|---|---|---|---|---|
-| tt, 0.30 V, none | 689 Hz | 0.564 V | 0.553 V | -28 mV | 0.756 nA | 0.526 V |
-| tt, 0.25 V, 0.1 nA | 971 Hz | 0.471 V | 0.462 V | -29 mV | 1.01 nA | 0.438 V |
-| tt, 0.30 V, 0.1 nA | 748 Hz | 0.558 V | 0.546 V | -34 mV | 0.968 nA | 0.501 V |
-| tt, 0.40 V, 0.1 nA | 504 Hz | 0.747 V | 0.732 V | -41 mV | 0.963 nA | 0.609 V |
-| tt, 0.30 V, 2 nA | 2.55 kHz | 0.554 V | 0.544 V | -42 mV | 5.43 nA | 0.101 V |
-| ss_cold, 0.25 V, 0.1 nA | 51.2 Hz | 0.392 V | 0.368 V | -104 mV | 0.224 nA | 0.0001 V |
+| tt, 0.30 V, none | 693 Hz | 0.564 V | 0.553 V | -28 mV | 0.760 nA | 0.524 V |
+| tt, 0.25 V, 0.1 nA | 977 Hz | 0.470 V | 0.462 V | -29 mV | 1.01 nA | 0.436 V |
+| tt, 0.30 V, 0.1 nA | 775 Hz | 0.559 V | 0.547 V | -33 mV | 0.978 nA | 0.491 V |
+| tt, 0.40 V, 0.1 nA | 529 Hz | 0.749 V | 0.735 V | -40 mV | 0.976 nA | 0.593 V |
+| tt, 0.30 V, 2 nA | 2.82 kHz | 0.554 V | 0.545 V | -39 mV | 5.54 nA | 0.061 V |
+| ss_cold, 0.25 V, 0.1 nA | 51.1 Hz | 0.393 V | 0.369 V | -104 mV | 0.224 nA | 0.0001 V |
 | ss_cold, 0.40 V, 0.1 nA | 47.6 Hz | 0.659 V | 0.626 V | -125 mV | 0.283 nA | 0.0000 V |
-| ff_hot, 0.25 V, 0.1 nA | 81.3 kHz | 0.464 V | 0.460 V | -13 mV | 47.9 nA | 0.258 V |
-| ff_hot, 0.40 V, 0.1 nA | 44.5 kHz | 0.766 V | 0.765 V | -26 mV | 43.6 nA | 0.414 V |
+| ff_hot, 0.25 V, 0.1 nA | 93.2 kHz | 0.464 V | 0.460 V | -14 mV | 52.1 nA | 0.196 V |
+| ff_hot, 0.40 V, 0.1 nA | 47.3 kHz | 0.767 V | 0.766 V | -25 mV | 45.5 nA | 0.388 V |
 
-The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.455 V), so PG stays low at that corner. At ss_cold the ring never slows, and NW stays within a millivolt of VSS. At ff_hot the leakage of the hot fast devices sets most of the input current. At 2 nA and tt the ring runs at 2.55 kHz instead of the 3.31 kHz of full speed, because NW sits at 0.10 V there (the forward-biased sources of the feedback devices lift it against the transconductor), which costs 3 mV of VHIGH. In the six mismatch samples at tt, 0.25 V, four did not regulate (ring at 3.5 to 3.7 kHz, NW at VSS, ratio 1.92), because the offsets of the divider and the transconductor put their k above the full-speed ratio there.
+The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention domain is given. At ss_cold and 0.25 V, 0.1 nA, VHIGH settles at about 0.39 V, below the detector's rising threshold there (0.455 V), so PG stays low at that corner. At ss_cold the ring never slows, and NW stays within a millivolt of VSS. At ff_hot the leakage of the hot fast devices sets most of the input current. At 2 nA and tt the ring runs at 2.82 kHz instead of the 3.31 kHz of full speed, because NW sits at 0.06 V there (the forward-biased sources of the feedback devices lift it against the switch). In the six mismatch samples at tt, 0.25 V, four did not regulate (NW at VSS, ratio 1.92), because the offsets of the divider and the comparator put their k above the full-speed ratio there.
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot_startup.py`): VHIGH reaches 90% of its final value in 4.28 ms, and PG asserts at 0.462 V.
+Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot_startup.py`): VHIGH reaches 90% of its final value in 4.27 ms, and PG asserts at 0.461 V.
 
 ## Layout
 
@@ -130,7 +133,7 @@ NW had no wire estimate, so its blocks column holds ring_lo and teadub_speed alo
 | teadub_sc | 350.4 x 77.3 um | 27,086 um2 | 1.9 to 3.5 fF on A1 to A5, 54 to 64 fF on T1 to T5 |
 | teadub_pgood | 23.0 x 16.7 um | 384 um2 | |
 
-The five stages of each ring are one cell placed five times in one orientation. In ring_lo each PMOS feedback well is tied under the VSS rail's band, which breaks the Metal1 rail there: VSS is carried on a Metal2 strap along the band and the ties rise to the NW rail on Metal3. NW runs from that rail on Metal2 to teadub_speed and is labelled in the macro's top cell, so a bench can probe v(xdut.nw) on the extracted netlist. The extraction puts 19.6 fF on NW in the macro, about 9.5 fF of it to the phases. It leaves out the wells' junction to the substrate (155 um2, 165 um of edge), which the kit's ddnwpsub model puts at 91 fF (0.8 V) to 102 fF (0.4 V) with 1.9 pA of reverse current at 70 C (scratch operating point and AC runs, not in the repository). The slow-down path of teadub_speed sources up to about 250 pA at ff_hot (three times its 90 pA tail), about 130 times that junction current, but the output sink's own leakage at 70 C holds NW back, which is why k reaches only 1.918 there. teadub_speed (25.2 x 21.1 um, 532 um2, 6% over the plan's 500 um2) sits right of ring_lo in the band under sc that was empty, so the macro keeps its frame of 357.2 x 98.5 um, still 6.6% over the 0.033 mm2 budget. Its 15 divider elements are one cell, each in its own n-well tied to its source, in three rows of five, and the two input pairs sit side by side in one orientation. The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
+The five stages of each ring are one cell placed five times in one orientation. In ring_lo each PMOS feedback well is tied under the VSS rail's band, which breaks the Metal1 rail there: VSS is carried on a Metal2 strap along the band and the ties rise to the NW rail on Metal3. NW runs from that rail on Metal2 to teadub_speed and is labelled in the macro's top cell, so a bench can probe v(xdut.nw) on the extracted netlist. The extraction puts 19.6 fF on NW in the macro, about 9.5 fF of it to the phases. It leaves out the wells' junction to the substrate (155 um2, 165 um of edge), which the kit's ddnwpsub model puts at 91 fF (0.8 V) to 102 fF (0.4 V) with 1.9 pA of reverse current at 70 C (scratch operating point and AC runs, not in the repository). The slow-down path of teadub_speed sources about 290 pA at ff_hot, about 150 times that junction current, but the output sink and the discharge switch leak about 160 pA at 70 C and ring_lo's wells take about 140 pA at NW 0.4 V, which is why k reaches only 1.921 there. A stronger slow-down path reached 1.885 but let the locked 100 nA step at ff_hot fall to 1.40 VIN (`doc/notes.md`). teadub_speed (25.2 x 21.1 um, 532 um2, 6% over the plan's 500 um2) sits right of ring_lo in the band under sc that was empty, so the macro keeps its frame of 357.2 x 98.5 um, still 6.6% over the 0.033 mm2 budget. Its 15 divider elements are one cell, each in its own n-well tied to its source, in three rows of five, and the two input pairs sit side by side in one orientation. The twenty flying-capacitor units form five identical 2 x 2 groups, each tapped at its centre for both plates, and the five bottom-plate drivers sit in one cluster in the order 1, 3, 5, 2, 4, so that neighbouring drivers share a phase and every phase wire stays short. In pgood the mirror pair XD and XM, and the zero-VGS references XR1 and XQ1, sit side by side in one orientation.
 
 For integration, `make lef` writes the LEF abstract `build/lef/teadub.lef` with Magic from the macro's GDS, which signoff's lef check reads, and `ip/teadub.v` is a Verilog blackbox with the four pins for a digital top level's netlist.
 
@@ -179,7 +182,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | Bench | Deck | Figures |
 |---|---|---|
 | doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz), nw and nw_span (NW's average and span over the hold, V), ripple (VHIGH peak to peak, V) |
-| startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final |
+| startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final, nw_reference (NW in the hold that found the photocurrent, V), nw_match (their difference, V) |
 | step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods, speedup_delay (ms from the step to heavy until NW falls under 0.35 V), VIN before and after each step; photocurrent held at the heavy load's value |
 | speed | `tb/speed.spice` (teadub_speed on ring_lo's wells) | level and fire (VHIGH / VIN where NW rises through half of VHIGH on a rising ramp, and falls under 50 mV on a falling one), draw and draw_low (pA from VHIGH at 1.87 and 1.56 VIN), nw_low (V) |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
@@ -188,7 +191,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
 | model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, k, i_int, i_0, beta and the ring grid), regulated, NW in each doubler run, the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, 24 periods on the servo and 9 held, keeps NW's average over that hold as the reference for NW once settled, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
 The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the full-speed loads carry (2 - k) VIN on 20 pF and twice that per full-speed ring period, and otherwise 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 
@@ -196,13 +199,13 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `make test` run of db1be6c in the checkout.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `make test` run of f6f3073 in the checkout except swapped_inputs, which was then aimed at mode_k: with the comparator reversed the doubler bench refused its run (VIN 10 mV off its target), which counts as no catch. It is aimed at speed_full in teadub_speed's configuration, and was caught there in a run of that configuration's faults check alone (`signoff run signoff/teadub_speed.toml --only faults`).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.451 V) and model_vhigh (9.78%), two entries |
 | wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
-| swapped_inputs | the gates of teadub_speed's comparator pair swapped, in the schematic and the layout script | mode_k (FAULT_K against at least 1.86), by a small margin: the reversed comparator still balances the transconductor's fixed slow-down current, a little under k |
+| swapped_inputs | the gates of teadub_speed's comparator pair swapped, in the schematic and the layout script | speed_full of teadub_speed's configuration (NW 0.393 V with VHIGH at 1.56 VIN at tt, against at most 20 mV, and 0.19 to 0.39 V at every corner) |
 | cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
 | swapped_phase_drop | in the macro, A4's jog taken to a gate drop of A1 | LVS of teadub_macro |
 

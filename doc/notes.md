@@ -78,7 +78,7 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - On the extracted macro (`make test` in the checkout of db1be6c) k is 1.861 at 0.30 V, 1.881 and 1.868 at 0.25 and 0.40 V, and 1.918 at ff_hot, 0.40 V; the step from 0.1 to 2 nA troughs at 0.496 V (0.530 V on the schematic) and NW rises to 69 mV in the ss_cold start-up and 23 mV in the ff_hot one. In four of the six mismatch samples at tt, 0.25 V the loop did not regulate (NW at VSS, ratio 1.92), because the offsets of the divider and of the 0.15 um input devices move k above the full-speed ratio there.
 - teadub_speed is 25.2 x 21.1 um (532 um2, against 500 um2 in the plan), placed right of ring_lo in the band that was empty, so the macro keeps its frame of 357.2 x 98.5 um (35,181 um2), 6.6% over its 0.033 mm2 budget as before. Each divider element needs its own n-well and tap, and the well and buried-layer spacings around each ntap1 (3.2 um between taps, 2.2 um to another well) set the block's size. A VHIGH well taller than 3 um made the kit's DRC deck generate a buried layer that clipped a tap (NBL.a).
 - What holds NW was read from DC operating points of teadub_speed alone with NW held by sources (schematic, VHIGH a fixed ratio of VIN, scratch decks). The transconductor's outputs sit at the leakage floors of their mirrors, so it acts as a fixed slow-down current: 9 pA out of XPO against 2 pA into XNO at tt, and 287 pA against 80 pA at ff_hot, each within 10% from k 1.84 to 1.92. k is set by the comparator, whose output rests between the rails (about 0.07 V at tt) and lets the switch pass the balance. At ff_hot the comparator's output rests at 22 mV and the switch still passes 78 pA, and ring_lo's wells take 66, 98, 138, 182 and 244 pA at NW 0.2, 0.3, 0.4, 0.5 and 0.7 V (ring_lo alone at ff_hot, 0.40 V, 4 pF on each phase, scratch transient), so NW settles near 0.41 V, where k is 1.918.
-- After a load step from 0.1 to 2 nA the comparator's output rose at about 0.2 V/ms, so NW passed 0.35 V only 0.68 ms after the step and VHIGH dipped to 0.496 V (scratch copy of the step run on the extracted macro, with NW and G written). With its tail (XCT2) twice as wide and its tap input 0.16 um wide instead of 0.18 um, which keeps k in its window, the trough rose to 0.526 V and NW passed 0.35 V after 0.45 ms (scratch step run, tt, extracted macro with the two sizes edited), and 0.536 V and 0.41 ms once drawn (`make test`). That run also broke two rows of teadub_speed's own configuration, its draw at tt (20.7 pA against 20 pA) and its decision level (1.903 against at most 1.90). The tail is 1.5 times as wide, as two fingers of 0.375 um set apart from XMT, since their sources differed in height: trough 0.517 V, NW under 0.35 V after 0.49 ms, k 1.863, decision level 1.891 and draw 18.6 pA (`signoff sim` step, doubler and speed, tt, extracted). The doubler bench then refused the tt, 0.30 V runs at 0.1 nA and with no load, because VIN sat 3.1 mV and 2.5 mV off its target in the hold: the loop's first slow-down lifts VIN by about 5 mV, and the servo's integral had not brought it back within 16 periods. With 24 settling periods VIN sits 1.4 mV off and the figures of the previous sizes move by under 0.01% (k 1.8605 against 1.8606), so the doubler bench settles 24 periods.
+- After a load step from 0.1 to 2 nA the comparator's output rose at about 0.2 V/ms, so NW passed 0.35 V only 0.68 ms after the step and VHIGH dipped to 0.496 V (scratch copy of the step run on the extracted macro, with NW and G written). With its tail (XCT2) twice as wide and its tap input 0.16 um wide instead of 0.18 um, which keeps k in its window, the trough rose to 0.526 V and NW passed 0.35 V after 0.45 ms (scratch step run, tt, extracted macro with the two sizes edited), and 0.536 V and 0.41 ms once drawn (`make test` of that working copy, 2026-12-24 23:02 UTC, not committed). That run also broke two rows of teadub_speed's own configuration, its draw at tt (20.7 pA against 20 pA) and its decision level (1.903 against at most 1.90). The tail is 1.5 times as wide, as two fingers of 0.375 um set apart from XMT, since their sources differed in height: trough 0.517 V, NW under 0.35 V after 0.49 ms, k 1.863, decision level 1.891 and draw 18.6 pA (`signoff sim` step, doubler and speed, tt, extracted). The doubler bench then refused the tt, 0.30 V runs at 0.1 nA and with no load, because VIN sat 3.1 mV and 2.5 mV off its target in the hold: the loop's first slow-down lifts VIN by about 5 mV, and the servo's integral had not brought it back within 16 periods. With 24 settling periods VIN sits 1.4 mV off and the figures of the previous sizes move by under 0.01% (k 1.8605 against 1.8606), so the doubler bench settles 24 periods.
 - Slow-down paths with a stronger hot current were tried for mode_k_hot, in scratch runs on the extracted macro with the netlist edited: one zero-VGS PMOS from VHIGH to NW (L = 0.5 um) in place of the transconductor, the comparator's tail doubled and a fourth switch device. With 2.4 um the doubler gave k 1.869 at tt, 0.30 V, 1.885 at ff_hot, 0.40 V (35.7 nA in), and a trough of 0.528 V, but the locked step_ratio_hot fell to 1.40, because NW sits at 0.67 V at ff_hot, 0.1 nA and the slowed ring cannot follow a 100 nA step. With 1.8 um k was 1.903 at ff_hot and the step ratio 1.455, and with 1.4 um 1.917 and 1.576, while at tt its 5 pA let VIN rise 7 mV in the doubler's settling. In this ring, k at most 1.90 at ff_hot and the 100 nA step both hold only if the speed-up acts within microseconds, so neither was kept, and mode_k_hot is listed. Its tt draw was 11 to 16 pA against 18.5 pA for the transconductor, which would have left room for a larger comparator tail.
 - A zero-VGS PMOS at L = 0.13 um leaks 82 times more at ff_hot than at tt, against 45 times at L = 0.5 um and L = 1 um (scratch operating points, 1 um wide). A 0.35 um device at L = 0.13 um with 0.15 um tails at L = 0.13 um put the ff_hot draw at 1.03 nA (budget 1 nA) and left the tt balance with no crossing between k 1.84 and 1.92, so it was not simulated further.
 - Start-up trap: a photocurrent between the regulated draw and the full-speed draw at the same VIN (1.10 and 1.46 nA at tt, 0.25 V, 0.1 nA) has two operating points. Without the mode, the IP at that light sits in the lower one (VIN 0.17 V, VHIGH about 0.23 V) as well, so the mode adds the upper point and loses nothing. To reach it the ring would have to slow while VHIGH is under k VIN, which the locked row on NW during start-up forbids, so with NW as the only lever the row mode_startup_k stays out of reach at tt. A stronger slow-down path makes it worse: with the 2.4 um source above, the ff_hot start-up ended at a ratio of 1.557 against 1.749.
@@ -126,6 +126,7 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 
 - A five-stage ring started from a symmetric state (every node equal, for example all at 0 V) stays at its metastable point in ngspice for as long as the run lasts, because nothing breaks the symmetry. The steady-state benches start from unequal initial conditions on the phases. The start-up bench starts every node at 0 V, so the estimated wire loads of the top level keep the longer closing wire on A5 and T5 (12 fF and 14 fF against 4 fF and 6 fF), which is also the layout's real asymmetry and starts the ring during the VIN ramp.
 - A period counter built from `abs(ddt(v))` in a behavioral source counted about 1.5 per ring period, varying from period to period. Taking the slope from the current of a 1 pF capacitor on an ideal follower counted 1.00 to 1.01 per period on a stand-in ring, but stalled the time step on the real IP. Periods are now counted by XSPICE frequency dividers on the phase (see below).
+- The start-up bench found its held photocurrent from 12 periods on the servo. It now takes it as the doubler bench does, 24 periods on the servo and 9 held (1.160 nA against 1.148 nA at tt, 0.25 V, 0.1 nA), and that hold's NW average is the reference for NW once settled after the start-up (nw_match), so that a start-up that ends away from the regulated point shows in NW as well as in the ratio.
 - In a .control section, a vector made by `let` before a second `tran` is not visible after it, because the new run becomes the current plot. Values carried across runs are kept in `set` variables.
 
 ## Attempts at missed limits
@@ -155,11 +156,11 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | mode_startup_k (1.84 to 1.90) | 1 | the control as kept | 1.437 at tt (VIN 0.170 V) | signoff sim startup, tt, 0.25 V, schematic |
 | mode_startup_k | 2 | one zero-VGS PMOS (2.4 um) as the slow-down path, comparator tail doubled, four switch devices (not kept) | 1.326 at tt, 1.557 at ff_hot (1.335 and 1.749 before) | signoff sim startup, tt, extracted; scratch startup run, ff_hot, extracted macro with the netlist edited |
 | mode_k_hot | 3 | one zero-VGS PMOS as the slow-down path, 2.4, 1.8 and 1.4 um (not kept) | 1.885, 1.903 and 1.917, with step_ratio_hot 1.40, 1.455 and 1.576 | scratch doubler and step runs, ff_hot, 0.40 V, extracted macro with the netlist edited |
-| step_trough (at least 0.50 V) | 1 | comparator tail twice as wide, tap input 0.16 um, doubler bench settling 24 periods | 0.536 V, k 1.872, but teadub_speed's draw 20.7 pA and decision level 1.903 | make test, extracted |
-| step_trough | 2 | comparator tail 1.5 times as wide, tap input 0.16 um (kept) | 0.517 V, k 1.863 | signoff sim step and doubler, tt, extracted |
+| step_trough (at least 0.50 V) | 1 | comparator tail twice as wide, tap input 0.16 um, doubler bench settling 24 periods | 0.536 V, k 1.872, but teadub_speed's draw 20.7 pA and decision level 1.903 | make test of the working copy (not committed), extracted |
+| step_trough | 2 | comparator tail 1.5 times as wide, tap input 0.16 um (kept) | 0.517 V, k 1.863 | make test of f6f3073, extracted |
 | mode_speedup (at most 0.15 ms) | 1 | the control before attempt 1 on step_trough | 0.68 ms | scratch step run, tt, extracted macro, NW written |
-| mode_speedup | 2 | comparator tail twice as wide, tap input 0.16 um (not kept, see step_trough) | 0.41 ms | make test, extracted |
+| mode_speedup | 2 | comparator tail twice as wide, tap input 0.16 um (not kept, see step_trough) | 0.41 ms | make test of the working copy (not committed), extracted |
 | mode_speedup | 3 | one zero-VGS PMOS (2.4 um) as the slow-down path, comparator tail doubled, four switch devices (not kept) | 0.44 ms; with a tail four times as wide NW rested under 0.35 V before the step, at k 1.900 | scratch step runs, tt, extracted macro with the netlist edited |
-| mode_speedup | 4 | comparator tail 1.5 times as wide (kept) | 0.49 ms | signoff sim step, tt, extracted |
+| mode_speedup | 4 | comparator tail 1.5 times as wide (kept) | 0.49 ms | make test of f6f3073, extracted |
 
 The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8). Attempts 1 to 3 ran a slower ring with 5 pF flying capacitors. The faster rings of attempt 4 let C_fly fall to 4 pF with VHIGH at 2 nA still above 0.54 V, and every row of the table is met on the schematic. The figures on the extracted core are in the README.
