@@ -199,11 +199,11 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `make test` run of f6f3073 in the checkout except swapped_inputs, which was then aimed at mode_k: with the comparator reversed the doubler bench refused its run (VIN 10 mV off its target), which counts as no catch. It is aimed at speed_full in teadub_speed's configuration, and was caught there in a run of that configuration's faults check alone (`signoff run signoff/teadub_speed.toml --only faults`).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `.ci/run` of 1c3fc5e on a clean clone. swapped_inputs was first aimed at mode_k, and in the `make test` of f6f3073 the doubler bench refused the faulty run (VIN 10 mV off its target), which counts as no catch, so it is aimed at speed_full in teadub_speed's own configuration.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.451 V) and model_vhigh (9.78%), two entries |
+| small_flying_caps | every flying-capacitor unit entered with half its side, in the schematic and the layout script | vhigh_2n (0.451 V) and model_vhigh (11.2%), two entries |
 | wide_hysteresis_device | the detector's hysteresis device 15 um wide for 0.15 um | pg_hysteresis (6.5 mV at ff_hot) |
 | swapped_inputs | the gates of teadub_speed's comparator pair swapped, in the schematic and the layout script | speed_full of teadub_speed's configuration (NW 0.393 V with VHIGH at 1.56 VIN at tt, against at most 20 mV, and 0.19 to 0.39 V at every corner) |
 | cts_gate_riser | in the layout of sc, each CTS pair's inner gate riser drawn to the wrong plate's rail | LVS of teadub_sc |
@@ -211,7 +211,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 0a36f3e (comments, tests and docs changed since) took 19 min 46 s with exit code 0 and the same spec values, on an otherwise idle machine. An earlier run on a clean clone of e2e4fbd (the circuits and benches of db1be6c, whose `make test` the results above come from) with an empty HOME took 21 min 53 s of wall time on 8 cores, with exit code 0: teadub ends SIGNOFF OPEN with only the rows of `signoff/pending` open, teadub_speed ends SIGNOFF OPEN the same way, and the other five configurations end SIGNOFF PASS. Its spec values equal those of the checkout's run line for line. A `make photodiode` run shared the machine for part of that time. In that run, `signoff run signoff/teadub.toml` took most of the time (its rows 817 s, its four planted faults 136 s), teadub_speed's rows 44 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 1c3fc5e with an empty HOME took 22 min 27 s of wall time on 8 cores, with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. Its spec values equal those of the checkout's `make test` of f6f3073 line for line. In that run, `signoff run signoff/teadub.toml` took most of the time (its rows 795 s, its three planted faults 132 s), teadub_speed's rows 50 s and its planted fault 57 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
