@@ -191,6 +191,7 @@ def step_figures(folder):
         "overshoots_to_light": down,
         "ratio_min": float(np.min(vhigh[after_step] / vin[after_step])),
         "settle_periods": measure.settling_periods(series[1], levels[1], STEP_BAND),
+        "settle_light_periods": measure.settling_periods(series[2], levels[2], STEP_BAND),
         "speedup_delay": delay * 1e3,
         "vin_light_before": vin_levels[0],
         "vin_heavy": vin_levels[1],

@@ -137,10 +137,12 @@ def test_step_known(simulate):
     assert figures["vhigh_heavy"] == pytest.approx(0.56, abs=5e-4)
     assert figures["vhigh_light"] == pytest.approx(0.64, abs=5e-4)
     assert figures["speedup_delay"] == pytest.approx(0.2813, rel=0.01)
+    assert figures["settle_periods"] == 17
+    assert figures["settle_light_periods"] == 15
 
 
 def test_step_worst_in_either_order(simulate):
-    print("checks: with the ringing on the step back, overshoots is still 3, and settling is known")
+    print("checks: with the ringing on the step back, overshoots is still 3, and both settlings swap")
     code, figures, error = post("step", simulate("step_known.spice", ringheavy=0, ringlight=1))
     print(figures)
     assert code == 0, error
@@ -148,6 +150,7 @@ def test_step_worst_in_either_order(simulate):
     assert figures["overshoots_to_heavy"] == 0
     assert figures["overshoots_to_light"] == 3
     assert figures["settle_periods"] == 15
+    assert figures["settle_light_periods"] == 17
     assert figures["trough"] == pytest.approx(0.56, abs=1e-4)
 
 

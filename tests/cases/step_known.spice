@@ -5,8 +5,10 @@
 * 0.56 V and 0.64 V. A step with RING set answers as 80 mV exp(-t / 0.625 ms)
 * cos(2 pi t / 1 ms), whose extremes past the settled value after the first
 * crossing are 37.1, 16.7 and 7.5 mV and then 3.4 mV, so 3 overshoots beyond
-* 5 mV. Otherwise it answers as 80 mV exp(-t / 0.5 ms), with no overshoot,
-* and its period averages stay within 5 mV from the 15th period on. RIPPLE
+* 5 mV, and its period averages stay within 5 mV from the 17th period on,
+* where the envelope falls under 5 mV at 1.73 ms. Otherwise it answers as
+* 80 mV exp(-t / 0.5 ms), with no overshoot, and its period averages stay
+* within 5 mV from the 15th period on. RIPPLE
 * adds a sawtooth of that peak-to-peak size, five to a ring period. NW
 * sits at NWTOP and falls from 6.1 ms at NWTOP / 0.5 ms to NWFLOOR, so with
 * 0.55 V it crosses 0.35 V at 6.2818 ms, 0.2813 ms after the step to heavy

@@ -65,6 +65,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 | Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.517 V | tt | extracted macro | met |
 | NW under 0.35 V after that step (mode_speedup) | within 0.15 ms | 0.49 ms | tt | extracted macro | missed, pending |
 | VHIGH within 5 mV of its 2 nA value after that step (mode_step_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
+| VHIGH within 5 mV of its 0.1 nA value after the step back, NW starting from VSS (mode_light_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
 | Overshoots after the steps (step_overshoots, step_overshoots_hot, locked) | at most 2 | 1 (tt), 1 (ff_hot) | tt, ff_hot | extracted macro | met |
 | Lowest VHIGH / VIN through the hot steps (step_ratio_hot, locked) | at least 1.5 | 1.638 | ff_hot | extracted macro | met |
 | Decision level of teadub_speed alone (speed_level, speed_level_hot) | 1.84 to 1.90, at most 1.90 at ff_hot | 1.891 (tt), 1.947 (ff_hot) | tt, ff_hot | extracted block | met at tt, missed at ff_hot, pending |
@@ -183,7 +184,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 |---|---|---|
 | doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz), nw and nw_span (NW's average and span over the hold, V), ripple (VHIGH peak to peak, V) |
 | startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final, nw_reference (NW in the hold that found the photocurrent, V), nw_match (their difference, V) |
-| step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods, speedup_delay (ms from the step to heavy until NW falls under 0.35 V), VIN before and after each step; photocurrent held at the heavy load's value |
+| step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods and settle_light_periods (ring periods until VHIGH stays within 5 mV after the step to heavy and after the step back), speedup_delay (ms from the step to heavy until NW falls under 0.35 V), VIN before and after each step; photocurrent held at the heavy load's value |
 | speed | `tb/speed.spice` (teadub_speed on ring_lo's wells) | level and fire (VHIGH / VIN where NW rises through half of VHIGH on a rising ramp, and falls under 50 mV on a falling one), draw and draw_low (pA from VHIGH at 1.87 and 1.56 VIN), nw_low (V) |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
 | ring_hi | `tb/ring_hi.spice` | swing, frequency; VHIGH 0.1 V above VIN |
