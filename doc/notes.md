@@ -74,7 +74,7 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - Its own bench (`tb/speed.spice`, ring_lo's wells as the load) gives the decision level 1.869 at tt and 1.906 at ff_hot, a draw from VHIGH of 17.4 pA at 1.87 VIN (tt), 0.47 pA at 1.56 VIN (ss_cold) and 753 pA (ff_hot). At ss_cold NW does not reach half of VHIGH within the ramp, which is where it must stay low.
 - Start-up at tt, 0.25 V, 0.1 nA settles at VIN 0.170 V and VHIGH 0.245 V (ratio 1.44). The held photocurrent (1.10 nA) is the regulated point's draw, while the ring at full speed, which every start-up passes through, draws about 1.46 nA there, so VIN sags until the full-speed draw matches the light, and at 0.17 V the full-speed ratio stays under k, so the loop never slows the ring (`signoff sim` startup, tt, schematic). The start-up rows on t90 and the locked startup_engaged (at most 1.90) pass on this state. It is kept as the row mode_startup_k and listed.
 - Three attempts were made at NW during the ff_hot start-up (startup_nw_early), all on teadub_speed's bench at tt and ff_hot (`signoff sim signoff/teadub_speed.toml speed`, schematic). The comparator's speed-up level at ff_hot is 1.705 against 1.82 at tt, so in the ff_hot start-up NW rises with VHIGH at 1.65 VIN, before VHIGH reaches 90% of its final value (NW 0.165 V, `signoff sim` startup, ff_hot, 0.25 V, schematic). A tap input 0.25 um wide gave 1.731 at ff_hot but 1.949 for the decision level at tt. A switch stack 0.6 um wide gave 1.722 at ff_hot and a decision level of 1.906 at tt. Comparator mirrors of three devices in series gave 1.775 at ff_hot, but the comparator then fought the transconductor at tt (level 1.908). None was kept, and the row is listed.
-- At the crossings (`make crossings`, the `speed` bench on the schematics, `tb/crossings.toml`) NW stays within 18 mV of VSS at 1.56 VIN at every crossing except fs, where it sits at 0.387 V (0.25 V) and the run stopped with 'timestep too small' at 0.40 V. The fs doubler at 0.25 V, 0.1 nA gives a ratio of 1.458 with NW at 0.343 V (`signoff sim` doubler on a scratch copy of the crossings configuration), under the specification's 1.5. At fs the NMOS mirrors' leakage floors (fast NMOS) outweigh the slow PMOS tails, so the PMOS output mirror turns on and the comparator's output stays low, and both push NW up. The failure is not mended and is listed. With the comparator's tail doubled NW still sits at 0.384 V there, and the 0.40 V run again stopped with 'timestep too small' (`signoff sim tb/crossings.toml speed --corner fs`, schematic). At fs the pair and both tails (slow PMOS) pass almost nothing, so XA, XB and GD sit within 8 mV of VSS, while XNC's leakage (fast NMOS) pulls PC 0.13 V under VHIGH and XPO sources 16 pA into NW against 4.6 pA of sink and switch leakage (DC operating points, fs, 0.25 V, VHIGH at 1.50 to 1.95 VIN, scratch). XNC as three devices in series left NW at 0.369 V (same bench, scratch copy), so it was not kept. The decision level is 1.859 to 1.882 at tt with every passive corner, 1.873 to 1.906 at ff, 1.895 to 1.906 at ff_cold and 1.921 to 1.928 at sf, and at ss_hot and ss with bcs passives NW does not reach half of VHIGH within the ramp. The draw from VHIGH at 1.87 VIN is at most 46.5 pA at ss_hot and 32 to 35 pA at sf.
+- At the crossings (`make crossings`, the `speed` bench on the schematics, `tb/crossings.toml`) NW stays within 18 mV of VSS at 1.56 VIN at every crossing except fs, where it sits at 0.387 V (0.25 V) and the run stopped with 'timestep too small' at 0.40 V. The fs doubler at 0.25 V, 0.1 nA gives a ratio of 1.458 with NW at 0.343 V (`signoff sim` doubler on a scratch copy of the crossings configuration), under the specification's 1.5. At fs the NMOS mirrors' leakage floors (fast NMOS) outweigh the slow PMOS tails, so the PMOS output mirror turns on and the comparator's output stays low, and both push NW up. The failure is not mended and is listed. With the comparator's tail doubled NW still sits at 0.384 V there, and the 0.40 V run again stopped with 'timestep too small' (`signoff sim tb/crossings.toml speed --corner fs`, schematic). At fs the pair and both tails (slow PMOS) pass almost nothing, so XA, XB and GD sit within 8 mV of VSS, while XNC's leakage (fast NMOS) pulls PC 0.13 V under VHIGH and XPO sources 16 pA into NW against 4.6 pA of sink and switch leakage (DC operating points, fs, 0.25 V, VHIGH at 1.50 to 1.95 VIN, scratch). XNC as three devices in series left NW at 0.369 V (same bench, scratch copy), so it was not kept. Two more attempts are in the attempts table, and the case stays listed. The decision level is 1.859 to 1.882 at tt with every passive corner, 1.873 to 1.906 at ff, 1.895 to 1.906 at ff_cold and 1.921 to 1.928 at sf, and at ss_hot and ss with bcs passives NW does not reach half of VHIGH within the ramp. The draw from VHIGH at 1.87 VIN is at most 46.5 pA at ss_hot and 32 to 35 pA at sf.
 - On the extracted macro (`make test` in the checkout of db1be6c, before the comparator's tail was widened) k is 1.861 at 0.30 V, 1.881 and 1.868 at 0.25 and 0.40 V, and 1.918 at ff_hot, 0.40 V; the step from 0.1 to 2 nA troughs at 0.496 V (0.530 V on the schematic) and NW rises to 69 mV in the ss_cold start-up and 23 mV in the ff_hot one. In four of the six mismatch samples at tt, 0.25 V the loop did not regulate (NW at VSS, ratio 1.92), because the offsets of the divider and of the 0.15 um input devices move k above the full-speed ratio there.
 - teadub_speed is 25.2 x 21.1 um (532 um2, against 500 um2 in the plan), placed right of ring_lo in the band that was empty, so the macro keeps its frame of 357.2 x 98.5 um (35,181 um2), 6.6% over its 0.033 mm2 budget as before. Each divider element needs its own n-well and tap, and the well and buried-layer spacings around each ntap1 (3.2 um between taps, 2.2 um to another well) set the block's size. A VHIGH well taller than 3 um made the kit's DRC deck generate a buried layer that clipped a tap (NBL.a).
 - What holds NW was read from DC operating points of teadub_speed alone with NW held by sources (schematic, VHIGH a fixed ratio of VIN, scratch decks). The transconductor's outputs sit at the leakage floors of their mirrors, so it acts as a fixed slow-down current: 9 pA out of XPO against 2 pA into XNO at tt, and 287 pA against 80 pA at ff_hot, each within 10% from k 1.84 to 1.92. k is set by the comparator, whose output rests between the rails (about 0.07 V at tt) and lets the switch pass the balance. At ff_hot the comparator's output rests at 22 mV and the switch still passes 78 pA, and ring_lo's wells take 66, 98, 138, 182 and 244 pA at NW 0.2, 0.3, 0.4, 0.5 and 0.7 V (ring_lo alone at ff_hot, 0.40 V, 4 pF on each phase, scratch transient), so NW settles near 0.41 V, where k is 1.918.
@@ -164,5 +164,8 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | mode_speedup | 2 | comparator tail twice as wide, tap input 0.16 um (not kept, see step_trough) | 0.41 ms | make test of the working copy (not committed), extracted |
 | mode_speedup | 3 | one zero-VGS PMOS (2.4 um) as the slow-down path, comparator tail doubled, four switch devices (not kept) | 0.44 ms; with a tail four times as wide NW rested under 0.35 V before the step, at k 1.900 | scratch step runs, tt, extracted macro with the netlist edited |
 | mode_speedup | 4 | comparator tail 1.5 times as wide (kept) | 0.49 ms | make test of f6f3073, extracted |
+| speed_full at the fs crossing (at most 20 mV, 0.25 V) | 1 | XNC as three devices in series (not kept) | NW 0.369 V (0.384 V before) | signoff sim tb/crossings.toml speed, fs, schematic, scratch copy |
+| speed_full at fs | 2 | the comparator's output mirror XCO as three devices in series (not kept) | NW 0.382 V, and at tt NW never reached half of VHIGH on the ramp (no decision level) | the same, and signoff sim signoff/teadub_speed.toml speed, schematic |
+| speed_full at fs | 3 | a zero-VGS PMOS (0.3/0.5 um) from VHIGH to PC against XNC's leakage (not kept) | NW 0.380 V, and no decision level at tt | the same |
 
 The start-up at tt is set by the charge that the photodiode's spare current must put on the capacitors (DR8). Attempts 1 to 3 ran a slower ring with 5 pF flying capacitors. The faster rings of attempt 4 let C_fly fall to 4 pF with VHIGH at 2 nA still above 0.54 V, and every row of the table is met on the schematic. The figures on the extracted core are in the README.
