@@ -10,6 +10,7 @@
 
 .param vdd=0.30 iload=2n
 .param start=1 held=0 extent=40 cphoto=0
+.param settle=24 hold=9
 
 * photodiode into the VIN pin: on the servo for the first run, then at the
 * held photocurrent behind a 1 us edge
@@ -37,9 +38,9 @@ xload sink 0 load_sink iload={iload}
 * period counts
 bphase phase 0 v = v(xdut.a1) / v(target)
 xprobe phase probed period_count periods=4
-xwindow phase window period_count periods=20
-xhold phase hold period_count periods=24
-xreference phase reference_done period_count periods=33
+xwindow phase window period_count periods={settle - 4}
+xhold phase hold period_count periods={settle}
+xreference phase reference_done period_count periods={settle + hold}
 xend phase done period_count periods={extent}
 
 * near the operating point for the first run, all at 0 V for the second
@@ -74,8 +75,8 @@ echo "probe_period = $&period"
 delete all
 
 * Find the photocurrent that holds VIN under load, as the doubler bench
-* does: 24 periods on the servo, then 9 at the held photocurrent, whose NW
-* is the reference for NW once settled after the start-up.
+* does: SETTLE periods on the servo, then HOLD at the held photocurrent,
+* whose NW is the reference for NW once settled after the start-up.
 alter vperiod dc = $period
 alter vbase dc = $draw
 alter vgain dc = $soft

@@ -79,6 +79,8 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - teadub_speed is 25.2 x 21.1 um (532 um2, against 500 um2 in the plan), placed right of ring_lo in the band that was empty, so the macro keeps its frame of 357.2 x 98.5 um (35,181 um2), 6.6% over its 0.033 mm2 budget as before. Each divider element needs its own n-well and tap, and the well and buried-layer spacings around each ntap1 (3.2 um between taps, 2.2 um to another well) set the block's size. A VHIGH well taller than 3 um made the kit's DRC deck generate a buried layer that clipped a tap (NBL.a).
 - What holds NW was read from DC operating points of teadub_speed alone with NW held by sources (schematic, VHIGH a fixed ratio of VIN, scratch decks). The transconductor's outputs sit at the leakage floors of their mirrors, so it acts as a fixed slow-down current: 9 pA out of XPO against 2 pA into XNO at tt, and 287 pA against 80 pA at ff_hot, each within 10% from k 1.84 to 1.92. k is set by the comparator, whose output rests between the rails (about 0.07 V at tt) and lets the switch pass the balance. At ff_hot the comparator's output rests at 22 mV and the switch still passes 78 pA, and ring_lo's wells take 66, 98, 138, 182 and 244 pA at NW 0.2, 0.3, 0.4, 0.5 and 0.7 V (ring_lo alone at ff_hot, 0.40 V, 4 pF on each phase, scratch transient), so NW settles near 0.41 V, where k is 1.918.
 - After a load step from 0.1 to 2 nA the comparator's output rose at about 0.2 V/ms, so NW passed 0.35 V only 0.68 ms after the step and VHIGH dipped to 0.496 V (scratch copy of the step run on the extracted macro, with NW and G written). With its tail (XCT2) twice as wide and its tap input 0.16 um wide instead of 0.18 um, which keeps k in its window, the trough rose to 0.526 V and NW passed 0.35 V after 0.45 ms (scratch step run, tt, extracted macro with the two sizes edited), and 0.536 V and 0.41 ms once drawn (`make test` of that working copy, 2026-12-24 23:02 UTC, not committed). That run also broke two rows of teadub_speed's own configuration, its draw at tt (20.7 pA against 20 pA) and its decision level (1.903 against at most 1.90). The tail is 1.5 times as wide, as two fingers of 0.375 um set apart from XMT, since their sources differed in height: trough 0.517 V, NW under 0.35 V after 0.49 ms, k 1.863, decision level 1.891 and draw 18.6 pA (`signoff sim` step, doubler and speed, tt, extracted). The doubler bench then refused the tt, 0.30 V runs at 0.1 nA and with no load, because VIN sat 3.1 mV and 2.5 mV off its target in the hold: the loop's first slow-down lifts VIN by about 5 mV, and the servo's integral had not brought it back within 16 periods. With 24 settling periods VIN sits 1.4 mV off and the figures of the previous sizes move by under 0.01% (k 1.8605 against 1.8606), so the doubler bench settles 24 periods.
+- Drawing the 1.5 times wider tail: placed against XMT to share its source, XCT2's 0.375 um fingers met XMT's 0.5 um diffusion in a contact bar of uneven length and brought XCT2's gate within 0.07 um of XMT's taller diffusion (CntB.a1, CntB.h1, Gat.d and M1.b in the kit's DRC). XCT2 now sits 0.22 um apart with sources of its own, joined on Metal1. With XC1 0.165 um wide, LVS found source and drain nets of the pair that matched nothing in the schematic. The cause was not looked into, and 0.16 um was kept.
+- The planted slip swapped_inputs (the comparator's inputs exchanged) was aimed at mode_k. With the doubled tail it read 1.855, under 1.86, but with the tail 1.5 times as wide the doubler bench refused the faulty run at tt (VIN 10 mV off its target, `make test` of f6f3073), and a refused run is no catch. It is aimed at speed_full in teadub_speed's configuration instead, where NW rises to 0.19 to 0.39 V with VHIGH at 1.56 VIN at every corner (`signoff run signoff/teadub_speed.toml --only faults`, scratch folder).
 - After the load steps back from 2 to 0.1 nA, NW climbs from VSS and VHIGH stays within 5 mV of its light value from the 9th ring period on, against the plan's bound of 20 (row mode_light_settle, step run at tt, extracted, `.ci/run` of 067f76d). The doubler bench, which starts near the operating point, needs its 24 settling periods for its servo rather than for the loop.
 - Slow-down paths with a stronger hot current were tried for mode_k_hot, in scratch runs on the extracted macro with the netlist edited: one zero-VGS PMOS from VHIGH to NW (L = 0.5 um) in place of the transconductor, the comparator's tail doubled and a fourth switch device. With 2.4 um the doubler gave k 1.869 at tt, 0.30 V, 1.885 at ff_hot, 0.40 V (35.7 nA in), and a trough of 0.528 V, but the locked step_ratio_hot fell to 1.40, because NW sits at 0.67 V at ff_hot, 0.1 nA and the slowed ring cannot follow a 100 nA step. With 1.8 um k was 1.903 at ff_hot and the step ratio 1.455, and with 1.4 um 1.917 and 1.576, while at tt its 5 pA let VIN rise 7 mV in the doubler's settling. In this ring, k at most 1.90 at ff_hot and the 100 nA step both hold only if the speed-up acts within microseconds, so neither was kept, and mode_k_hot is listed. Its tt draw was 11 to 16 pA against 18.5 pA for the transconductor, which would have left room for a larger comparator tail.
 - A zero-VGS PMOS at L = 0.13 um leaks 82 times more at ff_hot than at tt, against 45 times at L = 0.5 um and L = 1 um (scratch operating points, 1 um wide). A 0.35 um device at L = 0.13 um with 0.15 um tails at L = 0.13 um put the ff_hot draw at 1.03 nA (budget 1 nA) and left the tt balance with no crossing between k 1.84 and 1.92, so it was not simulated further.
