@@ -26,7 +26,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from `make test` in the checkout of f6f3073 (the run of 2026-12-25 00:20 UTC, which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
+Every figure below comes from the `.ci/run` of 29569e6 on a clean clone (its `make test` of 2026-12-25 02:19 UTC, which `doc/datasheet.md` was generated from, and whose values equal those of the checkout's `make test` of f6f3073 line for line, apart from the row mode_light_settle added since), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 | Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.517 V | tt | extracted macro | met |
 | NW under 0.35 V after that step (mode_speedup) | within 0.15 ms | 0.49 ms | tt | extracted macro | missed, pending |
 | VHIGH within 5 mV of its 2 nA value after that step (mode_step_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
-| VHIGH within 5 mV of its 0.1 nA value after the step back, NW starting from VSS (mode_light_settle) | within 20 ring periods | 9 periods (`.ci/run` of 067f76d, whose other values equal these) | tt | extracted macro | met |
+| VHIGH within 5 mV of its 0.1 nA value after the step back, NW starting from VSS (mode_light_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
 | Overshoots after the steps (step_overshoots, step_overshoots_hot, locked) | at most 2 | 1 (tt), 1 (ff_hot) | tt, ff_hot | extracted macro | met |
 | Lowest VHIGH / VIN through the hot steps (step_ratio_hot, locked) | at least 1.5 | 1.638 | ff_hot | extracted macro | met |
 | Decision level of teadub_speed alone (speed_level, speed_level_hot) | 1.84 to 1.90, at most 1.90 at ff_hot | 1.891 (tt), 1.947 (ff_hot) | tt, ff_hot | extracted block | met at tt, missed at ff_hot, pending |
@@ -212,7 +212,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 067f76d (the row mode_light_settle added) with an empty HOME took 24 min 58 s of wall time on 8 cores, with exit code 0, and on a clean clone of 1c3fc5e 22 min 27 s: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. The spec values of both equal those of the checkout's `make test` of f6f3073 line for line, apart from the added row. In the run of 1c3fc5e, `signoff run signoff/teadub.toml` took most of the time (its rows 795 s, its three planted faults 132 s), teadub_speed's rows 50 s and its planted fault 57 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 29569e6 with an empty HOME took about 27 minutes of wall time on 8 cores (01:59 to 02:26 UTC), with exit code 0, and on clean clones of 067f76d and 1c3fc5e 24 min 58 s and 22 min 27 s: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. The spec values of all three equal those of the checkout's `make test` of f6f3073 line for line, apart from the row mode_light_settle added in 067f76d. In the run of 1c3fc5e, `signoff run signoff/teadub.toml` took most of the time (its rows 795 s, its three planted faults 132 s), teadub_speed's rows 50 s and its planted fault 57 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
