@@ -72,6 +72,14 @@ def main():
             raise MeasureError(f"ring_lo was slowed at VIN {vin} V (NW {found['nw']:.3f} V)")
         return found["frequency"]
 
+    def light_try(load, attempt):
+        name = "light" if attempt == 1 else f"light_{attempt}"
+        report(f"model: light try {attempt} of {model.LIGHT_TRIES} at {load * 1e9:.4g} nA")
+        run = doubler(name, load)
+        report(f"model: {name} answers {model.light_answer(run, unloaded['ratio'])} "
+               f"(k VIN {unloaded['ratio'] * run['vin']:.4f} V)")
+        return run
+
     # whole IP with no load, at the compared load and with VHIGH held for the ring
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         open_circuit = pool.submit(doubler, "no_load", 0)
@@ -82,14 +90,19 @@ def main():
         unloaded = open_circuit.result()
         if model.regulates(unloaded["nw"]):
             frequencies = [future.result() for future in rings]
-            light_load, heavy_load = model.regulated_loads(
+            first_load, _ = model.regulated_loads(
                 unloaded["ratio"], unloaded["vin"],
                 model.ring_frequency(vdd, model.GRID, frequencies))
+            light_load, light = model.search_light(
+                first_load, unloaded["ratio"],
+                lambda load, attempt: pool.submit(light_try, load, attempt).result())
+            heavy = pool.submit(doubler, "heavy", model.REGULATED_HEAVY_FACTOR * light_load)
         else:
             light_load, heavy_load = model.loads(unloaded["frequency"])
-        light = pool.submit(doubler, "light", light_load)
-        heavy = pool.submit(doubler, "heavy", heavy_load)
-        compared, light, heavy = compared.result(), light.result(), heavy.result()
+            light = pool.submit(doubler, "light", light_load)
+            heavy = pool.submit(doubler, "heavy", heavy_load)
+            light = light.result()
+        compared, heavy = compared.result(), heavy.result()
         frequencies = [future.result() for future in rings]
 
     if compared["iout"] <= 0:

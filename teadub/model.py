@@ -21,15 +21,23 @@ LIGHT_CAP = 1e-9
 HEAVY_FACTOR = 4
 
 # Once the no-load run regulates, those loads would sit in the regulated range
-# at tt. The light load then carries each full-speed period the charge that
-# (2 - k) VIN puts on 20 pF, the most that the full-speed line can lie above
-# k VIN, so VHIGH falls under k VIN. The heavy load is twice that, and no cap
-# applies, since at ff_hot the mode holds up to some tens of nanoamperes.
+# at tt. The first light load then carries each full-speed period the charge
+# that (2 - k) VIN puts on 20 pF, the most that the full-speed line can lie
+# above k VIN, so VHIGH falls under k VIN. The heavy load is twice that, and
+# no cap applies, since at ff_hot the mode holds up to some tens of nanoamperes.
 REGULATED_CAP = 20e-12
 REGULATED_HEAVY_FACTOR = 2
 
 # NW averages above this in a run whose loop slowed the ring
 NW_ENGAGED = 0.1
+
+# At ff_hot the output resistance is several times 1 / (f 20 pF), so the
+# first light load can land far below k VIN, where VHIGH's leakage and so the
+# draw are much smaller than in the regulated run. The light load is searched
+# instead, for a run at full speed with VHIGH at LIGHT_SHARE of k VIN or more.
+LIGHT_SHARE = 0.9
+LIGHT_TRIES = 5
+LIGHT_FIGURES = ("vin", "vhigh", "nw")
 
 # card values as the bench prints them, and their scale to SI units
 PRINTED = {"vin_ref": 1.0, "v_nl": 1.0, "r_out": 1e6, "k": 1.0,
@@ -92,6 +100,70 @@ def regulated_loads(k, vin, frequency):
         raise MeasureError(f"no VIN or full-speed frequency to size the loads by ({vin}, {frequency})")
     light = (2 - k) * vin * REGULATED_CAP * frequency
     return light, REGULATED_HEAVY_FACTOR * light
+
+
+def light_answer(run, k):
+    """'heavier' for a regulated light run, 'lighter' for one under LIGHT_SHARE of k VIN, else 'accepted'."""
+    missing = [figure for figure in LIGHT_FIGURES if figure not in run]
+    if missing:
+        raise MeasureError(f"the light run has no {', '.join(missing)}")
+    bad = [figure for figure in LIGHT_FIGURES if not math.isfinite(run[figure])]
+    if bad:
+        raise MeasureError(f"the light run's {', '.join(bad)} is not a number")
+    if not 0 < k < 2:
+        raise MeasureError(f"a regulated no-load ratio of {k} is outside 0 to 2")
+    if regulates(run["nw"]):
+        return "heavier"
+    if run["vhigh"] < LIGHT_SHARE * k * run["vin"]:
+        return "lighter"
+    return "accepted"
+
+
+def next_light_load(tried):
+    """The next light load from the (load, answer) pairs tried so far.
+
+    The load doubles while every run regulated, falls to a quarter while every
+    run was too low, and once both were seen takes the geometric mean of the
+    bracket between them.
+    """
+    if not tried:
+        raise MeasureError("no light run to take the next load from")
+    loads_by = {"heavier": [], "lighter": []}
+    for load, answer in tried:
+        if answer not in loads_by:
+            raise MeasureError(f"a light run answered {answer!r}")
+        if not load > 0 or not math.isfinite(load):
+            raise MeasureError(f"a light load of {load} A is not positive")
+        loads_by[answer].append(load)
+    heavier, lighter = loads_by["heavier"], loads_by["lighter"]
+    if not lighter:
+        return 2 * max(heavier)
+    if not heavier:
+        return min(lighter) / 4
+    low, high = max(heavier), min(lighter)
+    if not low < high:
+        raise MeasureError(
+            f"the light runs disagree: regulated at {low * 1e9:.4g} nA, "
+            f"too low at {high * 1e9:.4g} nA")
+    return math.sqrt(low * high)
+
+
+def search_light(first, k, run_light, tries=LIGHT_TRIES):
+    """The accepted light load and its run, calling run_light(load, attempt) at most tries times."""
+    tried = []
+    load = first
+    for attempt in range(1, tries + 1):
+        run = run_light(load, attempt)
+        answer = light_answer(run, k)
+        if answer == "accepted":
+            return load, run
+        tried.append((load, answer))
+        if attempt < tries:
+            load = next_light_load(tried)
+    listed = ", ".join(f"{load * 1e9:.4g} nA ({answer})" for load, answer in tried)
+    raise MeasureError(
+        f"no light load in {tries} tries ran at full speed with VHIGH at {LIGHT_SHARE:g} k VIN "
+        f"or more: {listed}")
 
 
 def well_level(folder, raw="doubler.raw"):

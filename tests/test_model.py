@@ -207,6 +207,116 @@ def test_regulated_loads_known():
             model.regulated_loads(k, vin, frequency)
 
 
+# the light full-speed load, searched at ff_hot 0.25 V (k VIN 0.4643 V)
+
+K_FF_HOT = 0.4643 / 0.25
+
+
+def light_run(vhigh, nw):
+    return {"vin": 0.25, "vhigh": vhigh, "nw": nw, "iout": 20.0, "iin": 90.0}
+
+
+@pytest.mark.parametrize("vhigh, nw, answer, case", [
+    (0.4640, 0.197, "heavier", "regulated at k VIN"),
+    (0.4100, 0.150, "heavier", "regulated under 0.9 k VIN"),
+    (0.2612, 0.001, "lighter", "full speed at 0.56 k VIN"),
+    (0.4170, 0.001, "lighter", "full speed just under 0.9 k VIN (0.4179 V)"),
+    (0.4400, 0.001, "accepted", "full speed at 0.95 k VIN"),
+    (0.4643, 0.099, "accepted", "full speed at k VIN, NW just under 0.1 V"),
+])
+def test_light_answer_known(vhigh, nw, answer, case):
+    print(f"checks: {case} answers {answer}")
+    assert model.light_answer(light_run(vhigh, nw), K_FF_HOT) == answer
+
+
+@pytest.mark.parametrize("figure", ["vhigh", "nw", "vin"])
+def test_light_answer_missing_or_garbled_fails(figure):
+    print(f"checks: a light run without {figure}, or with it not a number, fails")
+    run = light_run(0.44, 0.001)
+    del run[figure]
+    with pytest.raises(MeasureError, match=figure):
+        model.light_answer(run, K_FF_HOT)
+    with pytest.raises(MeasureError, match=figure):
+        model.light_answer(dict(light_run(0.44, 0.001), **{figure: float("nan")}), K_FF_HOT)
+    with pytest.raises(MeasureError, match="ratio"):
+        model.light_answer(light_run(0.44, 0.001), float("nan"))
+
+
+def test_next_light_load_one_sided():
+    print("checks: twice the load while every run regulated, a quarter while every run was low")
+    assert model.next_light_load([(56.6e-9, "heavier")]) == pytest.approx(113.2e-9)
+    assert model.next_light_load([(10e-9, "heavier"), (20e-9, "heavier")]) == pytest.approx(40e-9)
+    assert model.next_light_load([(81.9e-9, "lighter")]) == pytest.approx(20.475e-9)
+    assert model.next_light_load([(80e-9, "lighter"), (20e-9, "lighter")]) == pytest.approx(5e-9)
+
+
+def test_next_light_load_bracket_both_orders():
+    print("checks: the geometric mean of 5 nA and 20 nA, 10 nA, whichever answer came first")
+    assert model.next_light_load([(5e-9, "heavier"), (20e-9, "lighter")]) == pytest.approx(10e-9)
+    assert model.next_light_load([(20e-9, "lighter"), (5e-9, "heavier")]) == pytest.approx(10e-9)
+    tried = [(81.9e-9, "lighter"), (20.475e-9, "lighter"), (5.11875e-9, "heavier")]
+    assert model.next_light_load(tried) == pytest.approx(math.sqrt(5.11875e-9 * 20.475e-9))
+    tried = [(30e-9, "heavier"), (60e-9, "heavier"), (120e-9, "lighter"), (84.85e-9, "heavier")]
+    assert model.next_light_load(tried) == pytest.approx(math.sqrt(84.85e-9 * 120e-9))
+
+
+@pytest.mark.parametrize("tried, case", [
+    ([], "no run"),
+    ([(20e-9, "heavier"), (10e-9, "lighter")], "regulated above a load that was too low"),
+    ([(20e-9, "accepted")], "an answer other than heavier or lighter"),
+    ([(0.0, "heavier")], "a load of 0 A"),
+    ([(float("nan"), "lighter")], "a load that is not a number"),
+])
+def test_next_light_load_garbled_fails(tried, case):
+    print(f"checks: {case} fails")
+    with pytest.raises(MeasureError):
+        model.next_light_load(tried)
+
+
+def stepped_doubler(full_speed_above, share_below):
+    """Light runs at ff_hot 0.25 V: regulated under one load, too low over another."""
+    loads = []
+
+    def run_light(load, attempt):
+        loads.append(load)
+        assert attempt == len(loads)
+        if load < full_speed_above:
+            return light_run(0.4640, 0.197)
+        return light_run(0.4100 if load > share_below else 0.4400, 0.001)
+
+    return run_light, loads
+
+
+def test_search_light_accepts_the_first_try():
+    print("checks: a first load inside the window runs once")
+    run_light, loads = stepped_doubler(1e-9, 19e-9)
+    load, run = model.search_light(2.5e-9, K_FF_HOT, run_light)
+    assert load == 2.5e-9 and loads == [2.5e-9] and run["vhigh"] == 0.44
+
+
+def test_search_light_brackets_down():
+    print("checks: 81.9 nA, 20.5 nA, 5.1 nA, then 10.2 nA inside 6 nA to 19 nA")
+    run_light, loads = stepped_doubler(6e-9, 19e-9)
+    load, _ = model.search_light(81.9e-9, K_FF_HOT, run_light)
+    assert loads[:3] == pytest.approx([81.9e-9, 20.475e-9, 5.11875e-9])
+    assert load == pytest.approx(math.sqrt(5.11875e-9 * 20.475e-9))
+    assert len(loads) == 4
+
+
+def test_search_light_runs_out_fails():
+    print("checks: a window that five tries miss fails, naming the loads tried")
+    run_light, loads = stepped_doubler(10.0e-9, 10.1e-9)
+    with pytest.raises(MeasureError, match=r"5 tries.*81.9 nA \(lighter\).*7.239 nA \(heavier\)"):
+        model.search_light(81.9e-9, K_FF_HOT, run_light)
+    assert len(loads) == 5
+
+
+def test_search_light_never_accepts_a_garbled_run():
+    print("checks: a light run with NW not a number fails the search")
+    with pytest.raises(MeasureError, match="nw"):
+        model.search_light(10e-9, K_FF_HOT, lambda load, attempt: light_run(0.44, float("nan")))
+
+
 RHO = POINT["r_out"] * 3300.0
 SLOWED = POINT["i_int"] * RHO / (POINT["v_nl"] - POINT["k"] * 0.30)
 

@@ -56,7 +56,7 @@ Each line gives the worst figure of a row at one corner, the point where it was 
 
 The averaged model puts V_nl(VIN) behind R_out. V_nl is the full-speed no-load VHIGH in proportion to VIN, and R_out = rho / f rises as ring_lo slows, with rho taken at the card's point and the full-speed frequency f_max(VIN) from the ring grid. At light load the light-load mode holds VHIGH at k VIN, so the model's output is the lower of V_nl - I R_out(f_max) and k VIN. While it regulates, the ring runs at the frequency f at which V_nl - (I + I_int) rho / f equals k VIN, never above f_max, where I_int is the IP's own current out of VHIGH. The input draws 2 I + I_0 + beta f, both I_0 and beta in proportion to VIN, so the efficiency at light load follows the slowed ring.
 
-The model bench of the sign-off extracts the card at each corner and VIN from runs of the whole IP and of ring_lo with VHIGH held at 1.80 VIN. When the run with no load regulates (NW above 0.1 V), k is its VHIGH / VIN, V_nl and R_out come from two full-speed loads that carry (2 - k) VIN on 20 pF and twice that per full-speed ring period, I_int from the slowed ring with no load, and I_0 and beta from the draw less twice the load current at the slowed and the full-speed ring. The bench fails when NW shows either full-speed load regulated. When the run with no load does not regulate, as at ss_cold, k and V_nl are its ratio and VHIGH, R_out comes from loads of 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA), I_0 and I_int are 0, and beta is its draw over the ring frequency. It then compares the model with the transistors at the row's load.
+The model bench of the sign-off extracts the card at each corner and VIN from runs of the whole IP and of ring_lo with VHIGH held at 1.80 VIN. When the run with no load regulates (NW above 0.1 V), k is its VHIGH / VIN, V_nl and R_out come from two full-speed loads, a light one searched from the load that carries (2 - k) VIN on 20 pF per full-speed ring period until its run is at full speed with VHIGH at 0.9 k VIN or more, and twice that, I_int from the slowed ring with no load, and I_0 and beta from the draw less twice the load current at the slowed and the full-speed ring. The bench fails when five light runs find no such load, or when NW shows the heavy load regulated. When the run with no load does not regulate, as at ss_cold, k and V_nl are its ratio and VHIGH, R_out comes from loads of 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA), I_0 and I_int are 0, and beta is its draw over the ring frequency. It then compares the model with the transistors at the row's load.
 
 {{cards}}
 
