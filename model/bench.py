@@ -90,13 +90,19 @@ def main():
         unloaded = open_circuit.result()
         if model.regulates(unloaded["nw"]):
             frequencies = [future.result() for future in rings]
-            first_load, _ = model.regulated_loads(
+            first_load, first_heavy = model.regulated_loads(
                 unloaded["ratio"], unloaded["vin"],
                 model.ring_frequency(vdd, model.GRID, frequencies))
+
+            # Start the heavy run beside the first light try, which is accepted
+            # at tt, so that the search costs no time there.
+            heavy = pool.submit(doubler, "heavy", first_heavy)
             light_load, light = model.search_light(
                 first_load, unloaded["ratio"],
                 lambda load, attempt: pool.submit(light_try, load, attempt).result())
-            heavy = pool.submit(doubler, "heavy", model.REGULATED_HEAVY_FACTOR * light_load)
+            if light_load != first_load:
+                heavy = pool.submit(doubler, "heavy_searched",
+                                    model.REGULATED_HEAVY_FACTOR * light_load)
         else:
             light_load, heavy_load = model.loads(unloaded["frequency"])
             light = pool.submit(doubler, "light", light_load)

@@ -194,7 +194,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 
 Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, 24 periods on the servo and 9 held, keeps NW's average over that hold as the reference for NW once settled, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
-The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the light full-speed load is searched, one run at a time and five runs at most, from the load that carries (2 - k) VIN on 20 pF per full-speed ring period. A light run is accepted when NW stays at or under 0.1 V and VHIGH is at least 0.9 k VIN. The load doubles while every run regulated, falls to a quarter while every run was too low, and then takes the geometric mean of the two loads that bracket the window. The heavy load is twice the accepted one. When the run with no load does not regulate, the loads carry 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when the search runs out, and when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
+The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the light full-speed load is searched, one run at a time and five runs at most, from the load that carries (2 - k) VIN on 20 pF per full-speed ring period. A light run is accepted when NW stays at or under 0.1 V and VHIGH is at least 0.9 k VIN. The load doubles while every run regulated, falls to a quarter while every run was too low, and then takes the geometric mean of the two loads that bracket the window. The heavy load is twice the accepted one. Its run for the first light load starts beside the first try, which is accepted at tt, and it runs again only when a later try is accepted. When the run with no load does not regulate, the loads carry 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when the search runs out, and when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 
 The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file through spicelib's reader and exit non-zero on a missing, truncated or garbled file, a missing vector or a window with no whole period.
 
