@@ -59,6 +59,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - The model equations leave a band about I_int wide below the knee, where VHIGH is still k VIN but the ring already runs at f_max, because I_int is fitted at the regulated no-load point alone.
 - A card from a run that never regulated has k at the no-load ratio. The model switches the mode off unless k is under v_nl / vin_ref by more than a part in 10^4, because the printed card values otherwise leave a window of a few picoamperes in which the model ring stops.
 - In the schematic run with the first cut of teadub_speed (NW held at VSS), nothing regulated: NW stayed within 20 uV of VSS in every doubler run at tt, so k was the no-load ratio and the card reduced to the full-speed line (`signoff sim` model at tt with `--schematic`).
+- At ff_hot the output resistance is several times 1/(f 20 pF), so the single light load of (2 - k) VIN on 20 pF per period missed on both sides. At 0.25 V it pulled VHIGH to 0.261 V, where the full-speed draw less twice the load (34.4 nA) fell under the regulated draw (51.9 nA), and at 0.40 V its run was still regulated (NW 0.180 V). The model bench now searches the light load, five runs at most, until its run is at full speed with VHIGH at 0.9 k VIN or more, and the heavy load is twice the accepted one. At ff_hot, 0.25 V it accepted 20.5 nA (VHIGH 0.429 V, model_light 0.036%) and at 0.40 V 113.2 nA (0.012%), while 0.30 V and every tt case were accepted on the first try with their figures unchanged (`signoff sim` model, ff_hot and tt, extracted macro).
 
 ## Light-load control (teadub_speed)
 
@@ -84,8 +85,10 @@ teadub_speed compares a fraction of VHIGH with VIN. A divider of 15 equal PMOS l
 - After the load steps back from 2 to 0.1 nA, NW climbs from VSS and VHIGH stays within 5 mV of its light value from the 9th ring period on, against the plan's bound of 20 (row mode_light_settle, step run at tt, extracted, `.ci/run` of 067f76d). The doubler bench, which starts near the operating point, needs its 24 settling periods for its servo rather than for the loop.
 - Slow-down paths with a stronger hot current were tried for mode_k_hot, in scratch runs on the extracted macro with the netlist edited: one zero-VGS PMOS from VHIGH to NW (L = 0.5 um) in place of the transconductor, the comparator's tail doubled and a fourth switch device. With 2.4 um the doubler gave k 1.869 at tt, 0.30 V, 1.885 at ff_hot, 0.40 V (35.7 nA in), and a trough of 0.528 V, but the locked step_ratio_hot fell to 1.40, because NW sits at 0.67 V at ff_hot, 0.1 nA and the slowed ring cannot follow a 100 nA step. With 1.8 um k was 1.903 at ff_hot and the step ratio 1.455, and with 1.4 um 1.917 and 1.576, while at tt its 5 pA let VIN rise 7 mV in the doubler's settling. In this ring, k at most 1.90 at ff_hot and the 100 nA step both hold only if the speed-up acts within microseconds, so neither was kept, and mode_k_hot is listed. Its tt draw was 11 to 16 pA against 18.5 pA for the transconductor, which would have left room for a larger comparator tail.
 - A zero-VGS PMOS at L = 0.13 um leaks 82 times more at ff_hot than at tt, against 45 times at L = 0.5 um and L = 1 um (scratch operating points, 1 um wide). A 0.35 um device at L = 0.13 um with 0.15 um tails at L = 0.13 um put the ff_hot draw at 1.03 nA (budget 1 nA) and left the tt balance with no crossing between k 1.84 and 1.92, so it was not simulated further.
+- The tt mismatch samples of k at 0.25 V (row mode_k_mismatch) were studied on the extracted macro's netlist, edited in scratch copies of the sign-off doubler, step and speed folders, with each sample's seed kept. With the mismatch of one group of devices switched off at a time (mm_ok=0, and a dummy device on VSS in its place in the netlist's order, so that the later devices keep their draws), the comparator's NMOS mirror XCD/XCO moved the samples most, ahead of the input pair and the divider, while the transconductor and the switch left every sample between 1.867 and 1.894. The mirror cannot be made longer, because a long LV NMOS leaks more at zero VGS (40 pA at 0.15/2 um against 0.8 pA for two minimum devices in series, single-device runs at tt), and a 0.3/2 um mirror left the comparator idle with k at 1.853 at 0.30 V. HV NMOS mirrors of 0.6/4.5 and 1/8 um with longer input pairs and 3/1.5 um divider elements brought the nominal k back into its windows, but sample 5 stayed at 1.921, up to four samples did not settle within the doubler bench's 24 periods, and the decision level rose to 1.910 and 1.920, so none of these sizes was kept (attempts table).
 - At ss_cold, 0.25 V the start-up's NW peaks at 67 mV 5.3 ms after the photocurrent edge, while VIN is still rising to 0.26 V and VHIGH is 56 mV, and falls back under 16 mV by 10 ms (startup run of f6f3073, ss_cold, extracted). XST holds the switch's gate at VIN then, but three minimum devices in series at 0 C and a few hundred millivolts of gate pass too little to hold NW against the rising phases, which couple into the five wells. A wider switch would leak more at ff_hot, where k is already over its bound, so the row stays listed.
 - Start-up trap: a photocurrent between the regulated draw and the full-speed draw at the same VIN (1.10 and 1.46 nA at tt, 0.25 V, 0.1 nA) has two operating points. Without the mode, the IP at that light sits in the lower one (VIN 0.17 V, VHIGH about 0.23 V) as well, so the mode adds the upper point and loses nothing. To reach it the ring would have to slow while VHIGH is under k VIN, which the locked row on NW during start-up forbids, so with NW as the only lever the row mode_startup_k stays out of reach at tt. A stronger slow-down path makes it worse: with the 2.4 um source above, the ff_hot start-up ended at a ratio of 1.557 against 1.749.
+- The trap was tried once more with teadub_speed cut off NW and an ideal integrating control in its place (a behavioral current into NW of 2 nA per volt of the difference between VHIGH, filtered over 3 ms, and k VIN, bounded at 20 pA up and 2 nA down), in scratch copies of the tt start-up run at 0.25 V, 0.1 nA on the extracted macro. With k fixed at 1.88 it ended in the same lower point as the IP (ratio 1.334, held photocurrent 1.163 nA against 1.160 nA), so the trap does not come from the transistor control. A k that falls below VIN 0.23 V, to 1.40 at 0.17 V, left it there as well (1.336), because the trapped ratio lies under 1.40. Falling to 1.20 at 0.17 V, the control left the trap and ended at a ratio of 1.866, with VIN at 0.228 V on the slope of k and NW 50 mV off its reference; falling to 1.00, it reached the regulated point (1.884, NW 3.8 mV off its reference, t90 30.4 ms). In both, NW rose to 0.37 and 0.40 V before VHIGH first reached 90% of its final value, against 20 mV in the locked startup_nw_early. A control on NW that leaves the trap must slow the ring while VHIGH is near 0.23 V, well under 90% of 0.47 V, so mode_startup_k and mode_startup_nw stay listed.
 - The clocked alternative of the plan was tried in a scratch copy on the schematic at tt. A static gate on adjacent ring_lo phases clocks two dynamic latches on VIN five times a ring period, at the rising phase edges, which fall near the crest of VHIGH. The gate loads each phase with 0.88 fF, about 2.3% of the ss_cold frequency by the plan's figure of 2.6% per fF. A fine latch lifts NW by about 9 mV on each high decision through an 8 fF MIM charge pump, and a coarse latch, its VIN input 1.1 times wider, empties NW through the three-device switch on a low decision. The latches draw no static current. With edges of a few nanoseconds they stopped the doubler bench with 'timestep too small', so every clocked run used a scratch copy of the bench with a ten times smaller step limit, which moved the continuous control's figures by under 0.1% (k 1.8699 against 1.8701). The loop did not regulate. At 0.1 nA it gave k 1.948, 1.388 nA in and 14.0% efficiency with NW at 0.148 V and a span of 0.299 V, and with no load 1.154 nA, against 1.870, 0.910 nA, 20.6% and a 30 mV span for the continuous control (`signoff sim` doubler, tt, schematic). The coarse latch did not regenerate fully near its trip point and emptied NW about every 1.7 ms before NW passed 0.3 V, where the ring only starts to slow. At 2 nA it gave 0.563 V and 69.6%. Its draw, trip levels, settling, the other corners, start-up, the load steps and mismatch were not simulated, and it was not kept.
 
 ## Macro
@@ -159,6 +162,10 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | mode_k_hot | 2 | output sink of three devices in series (kept) | 1.926, 35.7 nA in | signoff sim doubler, ff_hot, 0.40 V, schematic |
 | mode_startup_k (1.84 to 1.90) | 1 | the control as kept | 1.437 at tt (VIN 0.170 V) | signoff sim startup, tt, 0.25 V, schematic |
 | mode_startup_k | 2 | one zero-VGS PMOS (2.4 um) as the slow-down path, comparator tail doubled, four switch devices (not kept) | 1.326 at tt, 1.557 at ff_hot (1.335 and 1.749 before) | signoff sim startup, tt, extracted; scratch startup run, ff_hot, extracted macro with the netlist edited |
+| mode_startup_k and mode_startup_nw | 3 | an ideal integrating control on NW in place of teadub_speed, k fixed at 1.88 or falling below VIN 0.23 V to 1.40, 1.20 or 1.00 at 0.17 V (scratch, not kept) | 1.334, 1.336, 1.866 and 1.884; NW matched its reference within 3.8 mV only with the last, whose NW rose to 0.40 V before t90 (startup_nw_early at most 0.02 V) | scratch startup runs, tt, 0.25 V, extracted macro with the netlist edited |
+| mode_k_mismatch (1.82 to 1.92, six samples) | 1 | divider elements 3/1.5 um, XC1 0.32/4 um, XC2 0.30/4 um, XCD and XCO 0.3/2 um (not kept) | every sample regulated, 1.867 to 1.883, but nominal k 1.853 at 0.30 V and 1.837 at 0.40 V, and teadub_speed's bench found no decision level | scratch doubler and speed runs, tt, extracted macro with the netlist edited |
+| mode_k_mismatch | 2 | divider elements 3/1.5 um, XC1 0.26/4 um, XC2 0.30/4 um, XCD and XCO as HV NMOS 0.6/4.5 um (not kept) | nominal k 1.866, 1.886 and 1.882 at 0.30, 0.25 and 0.40 V; samples 4 and 5 at 1.888 and 1.921, the other four refused by the doubler bench (VIN off its target after 24 periods); trough 0.514 V; decision level 1.910 | the same, with the step run |
+| mode_k_mismatch | 3 | as 2 with XC1 0.27/8 um, XC2 0.30/8 um and an HV mirror of 1/8 um (not kept) | sample 5 at 1.921, two samples refused; decision level 1.920 | the same |
 | mode_k_hot | 3 | one zero-VGS PMOS as the slow-down path, 2.4, 1.8 and 1.4 um (not kept) | 1.885, 1.903 and 1.917, with step_ratio_hot 1.40, 1.455 and 1.576 | scratch doubler and step runs, ff_hot, 0.40 V, extracted macro with the netlist edited |
 | step_trough (at least 0.50 V) | 1 | comparator tail twice as wide, tap input 0.16 um, doubler bench settling 24 periods | 0.536 V, k 1.872, but teadub_speed's draw 20.7 pA and decision level 1.903 | make test of the working copy (not committed), extracted |
 | step_trough | 2 | comparator tail 1.5 times as wide, tap input 0.16 um (kept) | 0.517 V, k 1.863 | make test of f6f3073, extracted |
