@@ -313,8 +313,16 @@ def curves(points, corners):
             top.text(0.5, 0.5, "the model bench\nrefused this corner", ha="center",
                      transform=top.transAxes, fontsize=8)
             continue
+        # Sweep past the heaviest transistor point, so that every point is
+        # compared with the model at its own load rather than at the sweep's end.
+        heaviest = max([p["figures"][f"load_{name}"] * 1e-9 for p in points if p["corner"] == corner
+                        for name in ("light", "compared", "heavy")] + [1e-8])
         for vin in CURVE_VIN:
             load, vhigh, iin = load_sweep(card, vin, (1e-12, 1e-8, 1e-12))
+            if heaviest > 1e-8:
+                upper = load_sweep(card, vin, (1e-8, 1.5 * heaviest, 1.5 * heaviest / 2000))
+                load, vhigh, iin = (np.concatenate([lower, higher[1:]])
+                                    for lower, higher in zip((load, vhigh, iin), upper))
             valid = (vhigh >= vin) & (load >= 1e-11)
             efficiency = 100 * vhigh * load / (vin * iin)
             top.plot(load[valid] * 1e9, vhigh[valid], color=colours[vin], linewidth=1,

@@ -177,7 +177,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - tt and ff_hot, start-up at 0.25 V, 0.1 nA, with teadub_speed stuck: every start-up row passes while the IP draws about 1 nA more.
      - Breaks the start-up requirement for the loop.
      - Rows on NW before VHIGH first reaches 90% of its final value at every corner, and on the ratio once settled; a planted slip in teadub_speed.
-     - Rows ``startup_nw_early``, ``startup_engaged`` and ``mode_startup_k``, and the fault ``swapped_inputs`` (teadub_speed). ``mode_startup_k`` found a start-up that settles with VIN sagged to 0.17 V at tt, listed in ``signoff/pending``.
+     - Rows ``startup_nw_early``, ``startup_engaged`` and ``mode_startup_k``, and the fault ``swapped_inputs`` (teadub_speed). ``mode_startup_k`` found a start-up that settles with VIN sagged to 0.17 V at tt, listed in ``signoff/pending``. An ideal control on NW that left that state lifted NW to 0.40 V before t90, against the 20 mV of ``startup_nw_early`` (``doc/notes.md``).
    * - LL5
      - ff_hot, load steps across the edge of regulation: the loop acts there and reaches full speed only at 25 to 57 nA, with its upward path set by the wells' junction current.
      - Breaks a row of the specification.

@@ -104,12 +104,7 @@ def regulated_loads(k, vin, frequency):
 
 def light_answer(run, k):
     """'heavier' for a regulated light run, 'lighter' for one under LIGHT_SHARE of k VIN, else 'accepted'."""
-    missing = [figure for figure in LIGHT_FIGURES if figure not in run]
-    if missing:
-        raise MeasureError(f"the light run has no {', '.join(missing)}")
-    bad = [figure for figure in LIGHT_FIGURES if not math.isfinite(run[figure])]
-    if bad:
-        raise MeasureError(f"the light run's {', '.join(bad)} is not a number")
+    check_run("light", run, LIGHT_FIGURES)
     if not 0 < k < 2:
         raise MeasureError(f"a regulated no-load ratio of {k} is outside 0 to 2")
     if regulates(run["nw"]):
@@ -295,12 +290,12 @@ def card_from_figures(found, grid):
 RUN_FIGURES = ("vin", "vhigh", "iin", "iout", "frequency", "nw")
 
 
-def check_run(name, run):
+def check_run(name, run, figures=RUN_FIGURES):
     """Refuse a doubler run that lacks a figure or holds one that is not a number."""
-    missing = [figure for figure in RUN_FIGURES if figure not in run]
+    missing = [figure for figure in figures if figure not in run]
     if missing:
         raise MeasureError(f"the {name} run has no {', '.join(missing)}")
-    bad = [figure for figure in RUN_FIGURES if not math.isfinite(run[figure])]
+    bad = [figure for figure in figures if not math.isfinite(run[figure])]
     if bad:
         raise MeasureError(f"the {name} run's {', '.join(bad)} is not a number")
 

@@ -26,7 +26,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 29569e6 on a clean clone (its `make test` of 2026-12-25 02:19 UTC, which `doc/datasheet.md` was generated from, and whose values equal those of the checkout's `make test` of f6f3073 line for line, apart from the row mode_light_settle added since), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons.
+Every figure below comes from the `.ci/run` of 80261c8 on a clean clone (its `make test`, whose sign-off of `signoff/teadub.toml` was written at 2026-12-25 05:06 UTC and which `doc/datasheet.md` was generated from, and whose values equal those of the `.ci/run` of 29569e6 line for line, apart from the rows mode_k_mismatch and model_light at ff_hot, 0.25 and 0.40 V, which that run did not measure), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons. signoff's own table of these rows (`build/signoff/teadub/spec/table.md`) words them "met on the schematic", because `signoff/teadub.toml` is a configuration of kind models, while the netlist that each of its runs includes (`cells.spice` in the run's folder) is the extracted macro of `build/merged/teadub.spice`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -54,6 +54,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 | Regulated k at 0.30 V, 0.1 nA (mode_k) | 1.86 to 1.88 | 1.863 | tt | extracted macro | met |
 | k at 0.25 and 0.40 V (mode_k_ends) | 1.84 to 1.90 | 1.881 and 1.872 | tt | extracted macro | met |
 | k at 0.40 V (mode_k_hot) | at most 1.90 | 1.921 | ff_hot | extracted macro | missed, pending |
+| k at 0.25 V, 0.1 nA, 6 mismatch samples (mode_k_mismatch) | 1.82 to 1.92 | 1.867 to 1.923 (four samples at full speed) | tt | extracted macro | missed, pending |
 | Input current with no load (mode_iq) | at most 0.8 nA | 0.760 nA (1.83 nA before the mode) | tt | extracted macro | met |
 | Efficiency at 0.1 nA (mode_efficiency) | at least 17.5% | 19.1% (9.6% before the mode) | tt | extracted macro | met |
 | Input current at 0.40 V, 0.1 nA (mode_input_hot) | at most 40 nA | 45.5 nA (78.4 nA before the mode) | ff_hot | extracted macro | missed, pending |
@@ -200,7 +201,7 @@ The post scripts (`python -m teadub.post BENCH`) read each run's binary raw file
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `.ci/run` of 1c3fc5e on a clean clone. swapped_inputs was first aimed at mode_k, and in the `make test` of f6f3073 the doubler bench refused the faulty run (VIN 10 mV off its target), which counts as no catch, so it is aimed at speed_full in teadub_speed's own configuration.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds there where it touches a drawn block, and reruns against the row it names. Every one was caught in the `.ci/run` of 80261c8 on a clean clone. swapped_inputs was first aimed at mode_k, and in the `make test` of f6f3073 the doubler bench refused the faulty run (VIN 10 mV off its target), which counts as no catch, so it is aimed at speed_full in teadub_speed's own configuration.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -212,7 +213,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 29569e6 with an empty HOME took about 27 minutes of wall time on 8 cores (01:59 to 02:26 UTC), with exit code 0, and on clean clones of 067f76d and 1c3fc5e 24 min 58 s and 22 min 27 s: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. The spec values of all three equal those of the checkout's `make test` of f6f3073 line for line, apart from the row mode_light_settle added in 067f76d. In the run of 1c3fc5e, `signoff run signoff/teadub.toml` took most of the time (its rows 795 s, its three planted faults 132 s), teadub_speed's rows 50 s and its planted fault 57 s, and each block configuration about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 80261c8 with an empty HOME took 25 minutes of wall time on 8 cores (04:47 to 05:12 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 945 s for its rows and 139 s for its three planted faults, and teadub_speed 48 s for its rows and 60 s for its planted fault. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 

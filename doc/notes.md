@@ -58,6 +58,7 @@ Design failures met while building Teadub, each with its cause and fix, and ever
 - With the light-load mode the model's output is the lower of the full-speed line V_nl - I R_out(f_max) and k VIN, taken as a plain min of the two output currents, and ngspice converges on it (operating points and a DC sweep across the knee in `tests/test_model.py`). At ngspice's default reltol of 1e-3 a sweep point just past the knee can stop up to 0.2 mV short, on the regulated side. While regulating, the output sits behind 1 kOhm, so that a voltage source on VHIGH leaves the matrix regular.
 - The model equations leave a band about I_int wide below the knee, where VHIGH is still k VIN but the ring already runs at f_max, because I_int is fitted at the regulated no-load point alone.
 - A card from a run that never regulated has k at the no-load ratio. The model switches the mode off unless k is under v_nl / vin_ref by more than a part in 10^4, because the printed card values otherwise leave a window of a few picoamperes in which the model ring stops.
+- With the ff_hot cards in place, the datasheet's model curves, which ran to 10 nA, stopped short of the ff_hot points (20 to 226 nA), and its error table compared each of them with the model at 10 nA. `doc/datasheet.py` now sweeps each corner past its heaviest point, and the ff_hot points at the card's own 0.40 V then agree within 0.22% (`make datasheet` on the `.ci/run` of 80261c8).
 - In the schematic run with the first cut of teadub_speed (NW held at VSS), nothing regulated: NW stayed within 20 uV of VSS in every doubler run at tt, so k was the no-load ratio and the card reduced to the full-speed line (`signoff sim` model at tt with `--schematic`).
 - At ff_hot the output resistance is several times 1/(f 20 pF), so the single light load of (2 - k) VIN on 20 pF per period missed on both sides. At 0.25 V it pulled VHIGH to 0.261 V, where the full-speed draw less twice the load (34.4 nA) fell under the regulated draw (51.9 nA), and at 0.40 V its run was still regulated (NW 0.180 V). The model bench now searches the light load, five runs at most, until its run is at full speed with VHIGH at 0.9 k VIN or more, and the heavy load is twice the accepted one. At ff_hot, 0.25 V it accepted 20.5 nA (VHIGH 0.429 V, model_light 0.036%) and at 0.40 V 113.2 nA (0.012%), while 0.30 V and every tt case were accepted on the first try with their figures unchanged (`signoff sim` model, ff_hot and tt, extracted macro).
 
@@ -166,6 +167,9 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | mode_k_mismatch (1.82 to 1.92, six samples) | 1 | divider elements 3/1.5 um, XC1 0.32/4 um, XC2 0.30/4 um, XCD and XCO 0.3/2 um (not kept) | every sample regulated, 1.867 to 1.883, but nominal k 1.853 at 0.30 V and 1.837 at 0.40 V, and teadub_speed's bench found no decision level | scratch doubler and speed runs, tt, extracted macro with the netlist edited |
 | mode_k_mismatch | 2 | divider elements 3/1.5 um, XC1 0.26/4 um, XC2 0.30/4 um, XCD and XCO as HV NMOS 0.6/4.5 um (not kept) | nominal k 1.866, 1.886 and 1.882 at 0.30, 0.25 and 0.40 V; samples 4 and 5 at 1.888 and 1.921, the other four refused by the doubler bench (VIN off its target after 24 periods); trough 0.514 V; decision level 1.910 | the same, with the step run |
 | mode_k_mismatch | 3 | as 2 with XC1 0.27/8 um, XC2 0.30/8 um and an HV mirror of 1/8 um (not kept) | sample 5 at 1.921, two samples refused; decision level 1.920 | the same |
+| speed_level_hot (at most 1.90) | 1 | comparator tail as wide as XMT (the earlier sizes, not kept) | 1.925 at ff_hot (1.906 on the schematic), but step_trough 0.496 V | the sign-off runs whose results the README of 2545193 gives, extracted block and macro |
+| speed_level_hot | 2 | a fourth device in the discharge switch (not kept) | 1.921 at ff_hot, 1.887 at tt, draw 17.8 pA at tt | scratch speed runs, tt and ff_hot, extracted block with the netlist edited |
+| speed_level_hot | 3 | one zero-VGS PMOS from VHIGH to NW (1.4 and 2.4 um, L = 0.5 um) in place of XPO, the comparator tail doubled, four switch devices (not kept) | with 1.4 um no decision level at tt or ff_hot and a tt draw of 20.3 pA; with 2.4 um 1.921 at ff_hot and 1.916 at tt, draws 23.7 pA (tt) and 1.06 nA (ff_hot) | the same |
 | mode_k_hot | 3 | one zero-VGS PMOS as the slow-down path, 2.4, 1.8 and 1.4 um (not kept) | 1.885, 1.903 and 1.917, with step_ratio_hot 1.40, 1.455 and 1.576 | scratch doubler and step runs, ff_hot, 0.40 V, extracted macro with the netlist edited |
 | step_trough (at least 0.50 V) | 1 | comparator tail twice as wide, tap input 0.16 um, doubler bench settling 24 periods | 0.536 V, k 1.872, but teadub_speed's draw 20.7 pA and decision level 1.903 | make test of the working copy (not committed), extracted |
 | step_trough | 2 | comparator tail 1.5 times as wide, tap input 0.16 um (kept) | 0.517 V, k 1.863 | make test of f6f3073, extracted |
