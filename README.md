@@ -213,7 +213,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 80261c8 with an empty HOME took 25 minutes of wall time on 8 cores (04:47 to 05:12 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 945 s for its rows and 139 s for its three planted faults, and teadub_speed 48 s for its rows and 60 s for its planted fault. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 80261c8 with an empty HOME took 25 minutes of wall time on 8 cores (04:47 to 05:12 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 945 s for its rows and 139 s for its three planted faults, and teadub_speed 48 s for its rows and 60 s for its planted fault. A clean clone of 988e3a1 (the datasheet and docs since) took 33 minutes with the same exit code and the same spec values, because five scratch ngspice runs shared the cores for its first 10 minutes. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 

@@ -171,6 +171,7 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 | speed_level_hot | 2 | a fourth device in the discharge switch (not kept) | 1.921 at ff_hot, 1.887 at tt, draw 17.8 pA at tt | scratch speed runs, tt and ff_hot, extracted block with the netlist edited |
 | speed_level_hot | 3 | one zero-VGS PMOS from VHIGH to NW (1.4 and 2.4 um, L = 0.5 um) in place of XPO, the comparator tail doubled, four switch devices (not kept) | with 1.4 um no decision level at tt or ff_hot and a tt draw of 20.3 pA; with 2.4 um 1.921 at ff_hot and 1.916 at tt, draws 23.7 pA (tt) and 1.06 nA (ff_hot) | the same |
 | mode_k_hot | 3 | one zero-VGS PMOS as the slow-down path, 2.4, 1.8 and 1.4 um (not kept) | 1.885, 1.903 and 1.917, with step_ratio_hot 1.40, 1.455 and 1.576 | scratch doubler and step runs, ff_hot, 0.40 V, extracted macro with the netlist edited |
+| mode_k_hot and mode_input_hot | 4 | a fourth device in the discharge switch, as attempt 2 at speed_level_hot (not kept) | 1.916 and 42.4 nA at ff_hot, 0.40 V, but k 1.859 at tt, 0.30 V, under mode_k's 1.86; trough 0.511 V, step_ratio_hot 1.590, NW under 0.35 V 0.51 ms after the tt step | scratch doubler and step runs, ff_hot and tt, extracted macro with the netlist edited |
 | step_trough (at least 0.50 V) | 1 | comparator tail twice as wide, tap input 0.16 um, doubler bench settling 24 periods | 0.536 V, k 1.872, but teadub_speed's draw 20.7 pA and decision level 1.903 | make test of the working copy (not committed), extracted |
 | step_trough | 2 | comparator tail 1.5 times as wide, tap input 0.16 um (kept) | 0.517 V, k 1.863 | make test of f6f3073, extracted |
 | mode_speedup (at most 0.15 ms) | 1 | the control before attempt 1 on step_trough | 0.68 ms | scratch step run, tt, extracted macro, NW written |
