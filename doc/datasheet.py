@@ -132,7 +132,7 @@ def characteristics(pending):
     """One line per row and corner: the worst figure there and its point."""
     lines = ["| Row | Limit | Figure | Where | Source | Status |", "|---|---|---|---|---|---|"]
     for config in CONFIGS:
-        rows, _ = limits(config)
+        rows, config_corners = limits(config)
         found = values(config)
         for name, row in rows.items():
             measured = [item for item in found if item["row"] == name]
@@ -145,6 +145,13 @@ def characteristics(pending):
             for item in measured:
                 if corner_of(item["where"]) not in corners:
                     corners.append(corner_of(item["where"]))
+
+            # a corner whose runs gave no figure, such as a start-up that never gets there
+            for corner in row.get("corners", [corner["name"] for corner in config_corners]):
+                if corner not in corners:
+                    status = "unmet, pending" if key in pending else "unmet"
+                    lines.append(f"| {row.get('about', name)} | {limit_text(row)} | no value | "
+                                 f"{corner} | {source(config, row)} | {status} |")
             for corner in corners:
                 here = [item for item in measured if corner_of(item["where"]) == corner]
                 numbers = [float(item["value"]) for item in here]
@@ -432,6 +439,15 @@ def post_figures(bench, where_folder):
     return model.figures(log.read_text())
 
 
+def run_point(bench, name, vdd):
+    """Corner, VIN and load of a run folder such as tt_iload_1e-10_vdd_0.25."""
+    match = re.fullmatch(r"(.+?)_iload_([^_]+)(?:_vdd_([^_]+))?", name)
+    if not match:
+        fail(f"{bench} run {name} is not named as a corner and load")
+    vin = float(match.group(3)) if match.group(3) else vdd[match.group(1)]
+    return f"{match.group(1)}, {vin:.2f} V, {fmt(float(match.group(2)) * 1e9)} nA"
+
+
 def ripple_table(corners):
     vdd = own_vdd(corners)
     folder = SIGNOFF / "teadub" / "spec" / "doubler"
@@ -440,11 +456,7 @@ def ripple_table(corners):
         if "sample" in run.name:
             continue
         found = post_figures("doubler", run.name)
-        match = re.fullmatch(r"(.+?)_iload_([^_]+)(?:_vdd_([^_]+))?", run.name)
-        if not match:
-            fail(f"doubler run {run.name} is not named as a corner and load")
-        vin = float(match.group(3)) if match.group(3) else vdd[match.group(1)]
-        point = f"{match.group(1)}, {vin:.2f} V, {fmt(float(match.group(2)) * 1e9)} nA"
+        point = run_point("doubler", run.name, vdd)
         lines.append(f"| {point} | {found['vhigh']:.4f} V | "
                      f"{found['vhigh_trough']:.4f} V | "
                      f"{(found['vhigh'] - found['vhigh_trough']) * 1e3:.1f} mV | "
@@ -452,12 +464,20 @@ def ripple_table(corners):
     return "\n".join(lines)
 
 
-def startup_table():
-    found = values("teadub")
-    lines = ["| Point | t90 |", "|---|---|"]
-    for item in found:
-        if item["row"] in ("startup_2n", "startup_low"):
-            lines.append(f"| {item['where']} | {float(item['value']):.3g} ms |")
+def startup_table(corners):
+    vdd = own_vdd(corners)
+    folder = SIGNOFF / "teadub" / "spec" / "startup"
+    lines = ["| Point | Regulated VHIGH | t90 | Where the start-up settles | PG asserts at |",
+             "|---|---|---|---|---|"]
+    for run in sorted(folder.glob("*")):
+        if "sample" in run.name:
+            continue
+        found = post_figures("startup", run.name)
+        point = run_point("startup", run.name, vdd)
+        t90 = f"{found['t90']:.3g} ms" if math.isfinite(found["t90"]) else "never"
+        pg = f"{found['pg_rise']:.3f} V" if "pg_rise" in found else "never"
+        lines.append(f"| {point} | {found['vhigh_regulated']:.3f} V | {t90} | "
+                     f"VIN {found['vin_final']:.3f} V, VHIGH {found['vhigh_final']:.3f} V | {pg} |")
     return "\n".join(lines)
 
 
@@ -512,7 +532,7 @@ def main():
     fields["pgood"], thresholds = pgood_table(corners)
     fields["pg_range"] = pg_range(points, corners, thresholds)
     fields["ripple"] = ripple_table(corners)
-    fields["startup"] = startup_table()
+    fields["startup"] = startup_table(corners)
     fields["photodiode"], slope, fields["photodiode_reach"] = photodiode_table()
     fields["photodiode_slope"] = f"{slope:.3g}"
     fields["areas"] = areas()

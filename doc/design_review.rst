@@ -183,8 +183,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Breaks a row of the specification.
      - Load steps between 0.1 and 100 nA both ways at ff_hot, 0.40 V, with VHIGH above 1.5 VIN throughout and at most two overshoots.
      - Rows ``step_overshoots_hot`` and ``step_ratio_hot``. A slow-down path strong enough for k 1.885 at ff_hot let ``step_ratio_hot`` fall to 1.40, so ``mode_k_hot`` stays listed (``doc/notes.md``).
+   * - SU1
+     - tt and ff_hot, start-up at 0.25 V, 0.1 nA: t90 ran to the run's own end, with VIN sagged.
+     - Hid a missed row.
+     - t90 runs to the regulated VHIGH at VIN's target.
+     - Row ``startup_low``, listed in ``signoff/pending``.
 
 Status
 ------
 
-R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, MR1 in the plan of the macro, R5.1 to R5.5 in a review of the macro as it landed, and LL1 to LL5 in the plan of the light-load mode. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.
+R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, MR1 in the plan of the macro, R5.1 to R5.5 in a review of the macro as it landed, LL1 to LL5 in the plan of the light-load mode, and SU1 in the start-up bench. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.

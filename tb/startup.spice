@@ -53,7 +53,8 @@ set num_threads=1
 * Probe four ring periods on a stiff servo (100 kOhm), for the period and
 * the doubler's draw. The runs that follow use a soft servo, which lets VIN
 * ripple as it will in the hold, and start it from that draw. Its gain
-* settles about 30 pF on VIN within a period, and never falls below 100 nS.
+* settles about 30 pF on VIN within a period. It has no floor, because a
+* floor of 100 nS held VIN 5 mV over its target in the hold at ss_cold.
 stop when v(probed) > 0.5
 tran 10n 100 0 2u
 meas tran probe_start when v(phase)=0.6 rise=3
@@ -64,9 +65,6 @@ meas tran probe_dark avg v(xservo.dark) from=$&probe_start to=$&probe_end
 let draw = probe_draw - probe_dark
 set draw = $&draw
 let soft = 0.03 / period
-if soft < 100
-  let soft = 100
-end
 set soft = $&soft
 let step_limit = period / 400
 set step_limit = $&step_limit
@@ -75,8 +73,9 @@ echo "probe_period = $&period"
 delete all
 
 * Find the photocurrent that holds VIN under load, as the doubler bench
-* does: SETTLE periods on the servo, then HOLD at the held photocurrent,
-* whose NW is the reference for NW once settled after the start-up.
+* does: SETTLE periods on the servo, then HOLD at the held photocurrent.
+* That hold is the regulated point, whose VHIGH sets t90 and whose NW is
+* the reference for NW once settled after the start-up.
 alter vperiod dc = $period
 alter vbase dc = $draw
 alter vgain dc = $soft
@@ -87,7 +86,7 @@ let iheld = v(xservo.sum)[final] / v(xservo.span)[final]
 set held = $&iheld
 echo "iph_held = $&iheld"
 set filetype=binary
-write reference.raw v(xdut.nw) v(xdut.a1) v(target) v(hold)
+write reference.raw v(vin) v(vhigh) v(xdut.nw) v(xdut.a1) v(target) v(hold)
 delete all
 
 * start from 0 V, and run four times longer until VHIGH has settled

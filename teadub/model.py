@@ -161,16 +161,23 @@ def search_light(first, k, run_light, tries=LIGHT_TRIES):
         f"or more: {listed}")
 
 
-def well_level(folder, raw="doubler.raw"):
-    """NW's average over a run's hold window, in whole ring periods."""
-    names = ["v(xdut.nw)", "v(hold)", "v(xdut.a1)", "v(target)"]
+def hold_averages(folder, raw, nodes):
+    """Averages of nodes over a run's hold window, in whole ring periods, and VIN's target."""
+    names = list(nodes) + ["v(hold)", "v(xdut.a1)", "v(target)"]
     time, vec = read(folder / raw, names)
     held = np.nonzero(vec["v(hold)"] > 0.5)[0]
     if len(held) == 0:
         raise MeasureError(f"{folder.name}/{raw}: the run never reached its hold window")
+    target = float(vec["v(target)"][-1])
     start, stop, _ = measure.whole_periods(
-        time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
-    return measure.average(time, vec["v(xdut.nw)"], start, stop)
+        time, vec["v(xdut.a1)"], 0.5 * target, start=time[held[0]])
+    return {node: measure.average(time, vec[node], start, stop) for node in nodes}, target
+
+
+def well_level(folder, raw="doubler.raw"):
+    """NW's average over a run's hold window, in whole ring periods."""
+    levels, _ = hold_averages(folder, raw, ["v(xdut.nw)"])
+    return levels["v(xdut.nw)"]
 
 
 def regulates(nw):

@@ -1,5 +1,6 @@
 """Bench post-processing: reads a run's raw file and prints its figures."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -87,20 +88,39 @@ def startup(folder):
     time, vec = read(folder / "startup.raw", names)
     vhigh, pg, nw = vec["v(vhigh)"], vec["v(pg)"], vec["v(xdut.nw)"]
 
-    # final value from a settled tail
+    # the regulated point: the hold at VIN's target that found the photocurrent
+    held, target = model.hold_averages(folder, "reference.raw",
+                                       ["v(vin)", "v(vhigh)", "v(xdut.nw)"])
+    if abs(held["v(vin)"] - target) > VIN_TOLERANCE:
+        raise MeasureError(
+            f"VIN averages {held['v(vin)']:.4f} V in the reference hold, more than "
+            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target:.4f} V")
+    regulated = held["v(vhigh)"]
+
+    # where the start-up itself settles
     edges = measure.crossings(time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], "rise")
     if not measure.settled(time, vhigh, edges):
         raise MeasureError(f"VHIGH has not settled after {max(len(edges) - 1, 0)} periods")
     final = measure.average(time, vhigh, edges[-11], edges[-1])
-    t90 = measure.settling_time(time, vhigh, final, 0.0)
     vin_final = measure.average(time, vec["v(vin)"], edges[-11], edges[-1])
     if vin_final <= 0:
         raise MeasureError(f"VIN averages {vin_final:.4f} V over the last ten periods")
 
-    # NW before VHIGH first reaches 90%, and once settled
-    nw_early = float(np.max(nw[time <= t90]))
+    # Time to 90% of the regulated VHIGH. A run that has settled under it
+    # never gets there, so its start-up time is infinite.
+    try:
+        t90 = measure.settling_time(time, vhigh, regulated, 0.0)
+    except MeasureError:
+        if final >= 0.9 * regulated:
+            raise
+        print(f"note: VHIGH settles at {final:.4f} V with VIN at {vin_final:.4f} V, under 90% "
+              f"of the regulated {regulated:.4f} V")
+        t90 = math.inf
+
+    # NW before VHIGH first reaches 90% of where the run settles, and once settled
+    nw_early = float(np.max(nw[time <= measure.settling_time(time, vhigh, final, 0.0)]))
     nw_final = measure.average(time, nw, edges[-11], edges[-1])
-    nw_reference = model.well_level(folder, "reference.raw")
+    nw_reference = held["v(xdut.nw)"]
 
     # detector during the ramp
     false_count = measure.false_asserts(time, vhigh, pg, PG_FLOOR)
@@ -111,6 +131,8 @@ def startup(folder):
 
     _emit("t90", t90 * 1e3)
     _emit("vhigh_final", final)
+    _emit("vhigh_regulated", regulated)
+    _emit("vin_final", vin_final)
     _emit("pg_false", false_count)
     if len(asserted):
         _emit("pg_rise", float(np.interp(asserted[0], time, vhigh)))

@@ -63,6 +63,37 @@ def test_startup_known(simulate):
     assert figures["ratio_final"] == pytest.approx(2.0, abs=1e-3)
     assert figures["nw_reference"] == pytest.approx(0.20, abs=1e-4)
     assert figures["nw_match"] == pytest.approx(0.05, abs=1e-4)
+    assert figures["vhigh_regulated"] == pytest.approx(0.5996, abs=1e-3)
+
+
+def test_startup_regulated_below_settled(simulate):
+    print("checks: t90 runs to 90% of the reference hold's VHIGH (0.45 V), not the run's own end")
+    code, figures, error = post("startup", simulate("startup_known.spice", refgain=-0.25))
+    print(figures)
+    assert code == 0, error
+    assert figures["vhigh_regulated"] == pytest.approx(0.4497, abs=1e-3)
+    assert figures["t90"] == pytest.approx(1.1239, rel=0.01)
+    assert figures["vhigh_final"] == pytest.approx(0.60, abs=1e-3)
+    assert figures["nw_early"] == pytest.approx(0.012, abs=1e-4)
+
+
+def test_startup_regulated_never_reached(simulate):
+    print("checks: a run settled under 90% of the reference hold's VHIGH (0.72 V) has an infinite t90")
+    code, figures, error = post("startup", simulate("startup_known.spice", refgain=0.2))
+    print(figures)
+    assert code == 0, error
+    assert figures["t90"] == float("inf")
+    assert figures["vhigh_regulated"] == pytest.approx(0.7195, abs=1e-3)
+    assert figures["ratio_final"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["nw_early"] == pytest.approx(0.012, abs=1e-4)
+    assert figures["top_swing"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_startup_reference_vin_off_target_fails(simulate):
+    print("checks: a reference hold with VIN 3 mV from its target fails the run")
+    code, figures, error = post("startup", simulate("startup_known.spice", refvin=0.003))
+    print(error.strip())
+    assert code != 0 and "reference hold" in error
 
 
 def test_startup_reference_above(simulate):
@@ -96,11 +127,11 @@ def test_startup_unsettled_fails(simulate):
     print("checks: a run stopped before VHIGH settles fails")
     folder = simulate("startup_known.spice")
     deck = folder / "startup_known.spice"
-    deck.write_text(deck.read_text().replace("tran 1u 15m", "tran 1u 4m"))
+    deck.write_text(deck.read_text().replace("tran 1u 15m", "tran 1u 4m", 1))
     subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, check=True)
     code, figures, error = post("startup", folder)
     print(error.strip())
-    assert code != 0 and "settled" in error
+    assert code != 0 and "has not settled" in error
 
 
 def rerun(folder, deck, old, new):

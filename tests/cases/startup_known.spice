@@ -4,12 +4,13 @@
 * The plates swing between VIN and VHIGH. NW peaks at 12 mV at 2.25 ms,
 * before VHIGH reaches 90% at 2.30 ms, and sits at 0.25 V from 2.5 ms on.
 * The settled VHIGH / VIN is 0.60 / 0.30. A second run, the reference, adds
-* REFSHIFT to NW and holds from 5 ms on, so its NW averages 0.25 V +
-* REFSHIFT over the hold.
-.param refshift=-0.05 reference=0
+* REFSHIFT to NW, scales VHIGH's end by 1 + REFGAIN, moves VIN by REFVIN
+* and holds from 5 ms on, so its NW averages 0.25 V + REFSHIFT and its
+* VHIGH 0.60 V (1 + REFGAIN) over the hold.
+.param refshift=-0.05 refgain=0 refvin=0 reference=0
 vtarget target 0 0.3
-vvin vin 0 0.3
-vstep s 0 pwl(0 0 1n 0.6)
+vvin vin 0 {0.3 + reference * refvin}
+vstep s 0 pwl(0 0 1n {0.6 * (1 + reference * refgain)})
 r1 s vhigh 1meg
 c1 vhigh 0 1n
 vshift shift 0 {reference * refshift}
@@ -30,6 +31,6 @@ write startup.raw v(vin) v(vhigh) v(pg) v(xdut.a1) v(target) v(xdut.t1) v(xdut.t
 alterparam reference=1
 reset
 tran 1u 15m
-write reference.raw v(xdut.nw) v(xdut.a1) v(target) v(hold)
+write reference.raw v(vin) v(vhigh) v(xdut.nw) v(xdut.a1) v(target) v(hold)
 .endc
 .end

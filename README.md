@@ -34,7 +34,7 @@ Every figure below comes from the `.ci/run` of 80261c8 on a clean clone (its `ma
 | VHIGH / VIN at 0.25 and 0.40 V, 0.1 nA | at least 1.5 | 1.881 and 1.872 (tt), 1.568 and 1.648 (ss_cold), 1.858 and 1.921 (ff_hot) | all | extracted macro | met |
 | VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.867 to 1.923 (tt), 1.558 to 1.588 (ss_cold) | tt, ss_cold | extracted macro | met |
 | Start-up at 300 mV, 2 nA | at most 5 ms | 4.27 ms | tt | extracted macro | met |
-| Start-up at 0.25 V, 0.1 nA | at most 250 ms | 8.72 ms (tt), 220.5 ms (ss_cold), 0.17 ms (ff_hot) | all | extracted macro | met, but at tt the start-up settles with VIN sagged (mode_startup_k below) |
+| Start-up at 0.25 V, 0.1 nA | at most 250 ms | never at tt and ff_hot, where VHIGH settles at 0.230 and 0.394 V with VIN sagged to 0.172 and 0.226 V (0.470 and 0.464 V at the regulated point); 227.5 ms at ss_cold | all | extracted macro | missed at tt and ff_hot, pending; met at ss_cold |
 | PG assertion during start-up | 0.34 to 0.50 V | 0.461 V | tt | extracted macro | met |
 | PG asserted below 0.34 V during start-up | 0 | 0 | all | extracted macro | met |
 | Top-plate swing once settled | at least 0.9 | 1.715 (tt), 1.999 (ss_cold), 1.164 (ff_hot) | all | extracted macro | met |
@@ -73,7 +73,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 | teadub_speed's draw from VHIGH (speed_draw_cold, speed_draw, speed_draw_hot) | 5 pA, 20 pA, 1 nA | 0.47 pA (1.56 VIN, ss_cold), 18.6 pA and 825 pA (1.87 VIN, tt and ff_hot) | all | extracted block | met |
 | NW with VHIGH at 1.56 VIN (speed_full) | at most 20 mV | 3.6 mV worst (ss_cold) | all | extracted block | met |
 
-At the crossings outside the three corners (`make crossings`, schematic), teadub_speed fails at fs, 0.25 V: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.1 nA was 1.458, under the specification's 1.5 (NW 0.384 V in the speed bench after the comparator's tail was widened). The start-up at tt, 0.25 V, 0.1 nA settles with VIN at about 0.17 V, because the photocurrent that holds 0.25 V at the regulated point is less than the full-speed ring draws on its way up. The IP without the mode sits in the same state at that light, and leaving it would need the ring slowed while VHIGH is still under k VIN, which the locked start-up row on NW forbids. Both are open, in `signoff/pending`, and described in `doc/notes.md`.
+At the crossings outside the three corners (`make crossings`, schematic), teadub_speed fails at fs, 0.25 V: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.1 nA was 1.458, under the specification's 1.5 (NW 0.384 V in the speed bench after the comparator's tail was widened). The start-up at 0.25 V, 0.1 nA misses the specification at tt and ff_hot: the IP never reaches its regulated point there. The bench's photocurrent is the one that holds VIN at 0.25 V at the regulated point, and every start-up passes through the full-speed ring, which draws more than that. VIN therefore sags until the full-speed draw matches the light, to 0.17 V at tt and 0.23 V at ff_hot, and there VHIGH stays under k VIN, so the loop never slows the ring. At ff_hot VHIGH settles just under the detector's rising threshold, and PG stays low. With typical and fast transistors at 0 C the start-up settles in the same way (VIN 0.18 and 0.17 V, VHIGH 0.29 and 0.23 V, scratch runs on the extracted macro). The IP without the mode sits in the same state at that light, and leaving it would need the ring slowed while VHIGH is still under k VIN, which the locked start-up row on NW forbids. A photodiode sized for the regulated draw at 0.25 V therefore does not start the IP. At ss_cold, where the ring never slows, the start-up reaches 90% of its regulated VHIGH in 227.5 ms. Both failures are open, in `signoff/pending`, and described in `doc/notes.md`.
 
 The doubler bench also prints the ring frequency, the VHIGH trough, the lowest top-plate level relative to VIN (plate_low) and NW's average, here from the same run on the extracted macro:
 
@@ -184,7 +184,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | Bench | Deck | Figures |
 |---|---|---|
 | doubler | `tb/doubler.spice` | vhigh, vhigh_trough, ratio, plate_low (V), iin (nA), efficiency (%), frequency (Hz), nw and nw_span (NW's average and span over the hold, V), ripple (VHIGH peak to peak, V) |
-| startup | `tb/startup.spice` | t90 (ms), pg_rise (V), pg_false, top_swing, vhigh_final, nw_early (highest NW before VHIGH first reaches 90% of its final value, V), ratio_final, nw_final, nw_reference (NW in the hold that found the photocurrent, V), nw_match (their difference, V) |
+| startup | `tb/startup.spice` | t90 (ms to 90% of vhigh_regulated, inf where the run settles under it), vhigh_regulated (VHIGH in the hold that found the photocurrent, V), pg_rise (V), pg_false, top_swing, vhigh_final and vin_final (where the run settles, V), nw_early (highest NW before VHIGH first reaches 90% of vhigh_final, V), ratio_final, nw_final, nw_reference (NW in the hold that found the photocurrent, V), nw_match (their difference, V) |
 | step | `tb/step.spice` | trough (V), overshoots, ratio_min, settle_periods and settle_light_periods (ring periods until VHIGH stays within 5 mV after the step to heavy and after the step back), speedup_delay (ms from the step to heavy until NW falls under 0.35 V), VIN before and after each step; photocurrent held at the heavy load's value |
 | speed | `tb/speed.spice` (teadub_speed on ring_lo's wells) | level and fire (VHIGH / VIN where NW rises through half of VHIGH on a rising ramp, and falls under 50 mV on a falling one), draw and draw_low (pA from VHIGH at 1.87 and 1.56 VIN), nw_low (V) |
 | pgood | `tb/pgood.spice` | rise (V), fall (V), hysteresis (mV) |
@@ -193,7 +193,7 @@ Every bench is a plain ngspice deck in `tb/`, and `tb/photodiode.spice` holds th
 | sc | `tb/sc.spice` | ratio, frequency; VIN stiff through 1 kOhm |
 | model | `model/bench.py` (command) | the card (vin_ref, v_nl, r_out, k, i_int, i_0, beta and the ring grid), regulated, NW in each doubler run, the transistor points, and the model's vhigh, vhigh_error (%) and efficiency |
 
-Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, 24 periods on the servo and 9 held, keeps NW's average over that hold as the reference for NW once settled, starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
+Every transient is bounded in ring periods. A probe run of four periods on a stiff servo gives the period and the doubler's draw, and caps the time step at 1/400 of a period. The doubler bench then runs 33 periods from near the operating point: 24 on a soft servo with an integral term, an average of its output over the last 4, and a hold of 9 periods at that constant photocurrent, over which the figures are taken. It fails when VIN's hold-window average is more than 2 mV from its target. The start-up bench finds the held photocurrent the same way, 24 periods on the servo and 9 held, fails when VIN's average over that hold is more than 2 mV from its target, and keeps VHIGH's and NW's averages there as the regulated point. It then starts every node at 0 V behind a 1 us photocurrent edge, and runs 40 periods, then four times as many, until the average VHIGH over the last 10 periods moves by less than 0.1%. t90 is the time to 90% of the regulated VHIGH. A run that settles under that level never gets there, so its t90 is printed as inf, which signoff reports as a row without a value and fails. The step bench settles at the heavy load as the doubler bench does, holds the photocurrent, and then steps the load to light, heavy and light again with 1 us edges, 25 ring periods each; overshoots are counted on VHIGH averaged over each ring period, beyond 5 mV of the settled value. The speed bench runs teadub_speed on ring_lo alone, with VHIGH a ratio of VIN from a bench source, through holds at 1.56 and 1.87 VIN and ramps of 100 ring periods. The ring benches probe for three rising edges and measure the last whole period of a bounded run. Periods are counted by XSPICE frequency dividers, because any counter built from an analog derivative stalled the time step. Every configuration sets gmin to 1e-15 S: at ss_cold the default 1e-12 S across each junction outweighed the rings' picoamp currents (`doc/notes.md`).
 
 The model bench runs the whole IP through `tb/doubler.spice` with no load, at the row's load and at two full-speed loads, and ring_lo inside the IP through `tb/ring_freq.spice` at 0.25, 0.30, 0.35 and 0.40 V with VHIGH held at 1.80 VIN, three ngspice runs at a time, on the netlists that signoff hands it. It reads NW from each doubler run's raw file. When the run with no load regulates (NW above 0.1 V), the light full-speed load is searched, one run at a time and five runs at most, from the load that carries (2 - k) VIN on 20 pF per full-speed ring period. A light run is accepted when NW stays at or under 0.1 V and VHIGH is at least 0.9 k VIN. The load doubles while every run regulated, falls to a quarter while every run was too low, and then takes the geometric mean of the two loads that bracket the window. The heavy load is twice the accepted one. Its run for the first light load starts beside the first try, which is accepted at tt, and it runs again only when a later try is accepted. When the run with no load does not regulate, the loads carry 0.3 pC and 1.2 pC per ring period (capped at 1 nA and 4 nA). The bench fails when the search runs out, and when NW shows a full-speed run or a ring run slowed. It then runs the model at the row's load and compares.
 

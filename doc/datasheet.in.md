@@ -44,6 +44,8 @@ Every figure in this datasheet comes from the sign-off run of {{run}} (`make tes
 | Load on VHIGH | 0.1 to 10 nA at typical, and under about 0.1 nA at ss_cold and 0.25 V |
 | Load on PG | one sg13g2_inv_1 input powered from VHIGH, as in every bench |
 
+A photodiode sized for the IP's regulated draw at 0.25 V and a light load does not start the IP at tt or ff_hot. From 0 V it settles with VIN sagged under 0.25 V and VHIGH far under its regulated value (see Start-up).
+
 The benches drive VIN from a photodiode model: a photocurrent, a dark diode that passes 1.0 nA at 0.30 V and 27 C, and 1 kOhm in series. A bench servo sets the photocurrent so that VIN sits at its target under load. The photodiode's junction capacitance is left out of that model, and its effect on start-up is given below. The corners are tt (0.30 V, 27 C), ss_cold (ss devices, slow passives, 0.25 V, 0 C) and ff_hot (ff devices, fast passives, 0.40 V, 70 C), and rows stated at both ends of VIN also run at 0.25 and 0.40 V.
 
 ## Electrical characteristics
@@ -90,9 +92,11 @@ VHIGH ripples at the ring frequency. The table gives the average and the trough 
 
 The picture shows the start-up at tt, 300 mV and 2 nA (`tb/plot_startup.py`), with PG asserting on the way up.
 
-From every node at 0 V behind a 1 us photocurrent edge, VHIGH reaches 90% of its final value in these times (extracted blocks):
+Each start-up runs from every node at 0 V behind a 1 us photocurrent edge, at the photocurrent that holds VIN at its target at the regulated point. t90 is the time until VHIGH first reaches 90% of its value at that point (extracted macro):
 
 {{startup}}
+
+The start-up at 0.25 V and 0.1 nA misses the specification's 250 ms at tt and ff_hot, because it never reaches the regulated point there. Every start-up passes through the full-speed ring, which draws more than the light that holds VIN at the regulated point. VIN sags until the full-speed draw matches the light, and there VHIGH stays under k VIN, so the control never slows the ring. At ff_hot VHIGH settles just under the detector's rising threshold, so PG stays low in that state. With typical and fast transistors at 0 C the start-up settles in the same way, with VIN near 0.18 V (scratch runs on the extracted macro). At ss_cold, where the ring never slows, the start-up reaches the regulated point.
 
 The photodiode's own capacitance adds to this, since the photocurrent must first charge it to VIN. In start-up runs at tt, 300 mV and 2 nA with a capacitance on the photodiode (`make photodiode`, `signoff sim` of the start-up bench, extracted blocks), the start-up time grew by about {{photodiode_slope}} ms for each picofarad:
 
