@@ -188,8 +188,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Hid a missed row.
      - t90 runs to the regulated VHIGH at VIN's target.
      - Row ``startup_low``, listed in ``signoff/pending``.
+   * - XC1
+     - sf and fs: the detector's threshold and hysteresis, and NW at fs at both VIN ends.
+     - Breaks rows at the crossings.
+     - None yet, listed.
+     - Crossings rows ``pg_rise``, ``pg_hysteresis`` and ``speed_full`` in ``signoff/pending``.
 
 Status
 ------
 
-R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, MR1 in the plan of the macro, R5.1 to R5.5 in a review of the macro as it landed, LL1 to LL5 in the plan of the light-load mode, and SU1 in the start-up bench. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block and macro configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.
+R3.1 to R3.6 and RV1 to RV4 were found on the first cut and its revised plan, R4.1 to R4.3 on the drawn blocks, MR1 in the plan of the macro, R5.1 to R5.5 in a review of the macro as it landed, LL1 to LL5 in the plan of the light-load mode, SU1 in the start-up bench, and XC1 at the sf and fs crossings. Every row above is covered by a row of ``signoff/teadub.toml`` or of the block, macro and crossings configurations, and the README gives each figure with the run that made it. A row that is still missed is listed in ``signoff/pending`` with its best figure.

@@ -41,12 +41,16 @@ Every figure in this datasheet comes from the sign-off run of {{run}} (`make tes
 |---|---|
 | VIN | 0.25 to 0.40 V, from a photodiode that you size so that it holds VIN under the load |
 | Temperature | 0 to 70 C |
-| Load on VHIGH | 0.1 to 10 nA at typical, and under about 0.1 nA at ss_cold and 0.25 V |
+| Load on VHIGH | 0.1 to 4.8 nA at typical and 0.30 V, the heaviest load run on the transistors, and under about 0.1 nA at ss_cold and 0.25 V |
 | Load on PG | one sg13g2_inv_1 input powered from VHIGH, as in every bench |
+
+Heavier loads lie on the model's curves alone, which read high there. At 0.25 V and typical the transistors give VHIGH 0.40 V at about 3.5 nA, already under PG's rising threshold, where the model gives 0.44 V (see the model's table below).
 
 A photodiode sized for the IP's regulated draw at 0.25 V and a light load does not start the IP at tt or ff_hot. From 0 V it settles with VIN sagged under 0.25 V and VHIGH far under its regulated value (see Start-up).
 
 The benches drive VIN from a photodiode model: a photocurrent, a dark diode that passes 1.0 nA at 0.30 V and 27 C, and 1 kOhm in series. A bench servo sets the photocurrent so that VIN sits at its target under load. The photodiode's junction capacitance is left out of that model, and its effect on start-up is given below. The corners are tt (0.30 V, 27 C), ss_cold (ss devices, slow passives, 0.25 V, 0 C) and ff_hot (ff devices, fast passives, 0.40 V, 70 C), and rows stated at both ends of VIN also run at 0.25 and 0.40 V.
+
+Each corner holds both device types at the same speed. Where one is slow and the other fast (the sf and fs process corners, schematic), two blocks miss their rows. At sf PG asserts far under 0.34 V, with under 20 mV of hysteresis, and at fs it asserts only far above 0.50 V, because the detector's threshold balances PMOS against NMOS currents. At fs the light-load control lifts NW where the ring must run at full speed, so VHIGH falls under 1.5 VIN at 0.25 V, and at 0 C also at 0.40 V.
 
 ## Electrical characteristics
 
