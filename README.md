@@ -26,7 +26,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 80261c8 on a clean clone (its `make test`, whose sign-off of `signoff/teadub.toml` was written at 2026-12-25 05:06 UTC and which `doc/datasheet.md` was generated from, and whose values equal those of the `.ci/run` of 29569e6 line for line, apart from the rows mode_k_mismatch and model_light at ff_hot, 0.25 and 0.40 V, which that run did not measure), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons. signoff's own table of these rows (`build/signoff/teadub/spec/table.md`) words them "met on the schematic", because `signoff/teadub.toml` is a configuration of kind models, while the netlist that each of its runs includes (`cells.spice` in the run's folder) is the extracted macro of `build/merged/teadub.spice`.
+Every figure below comes from the `.ci/run` of 1ae678f on a clean clone (its `make test`, whose sign-off of `signoff/teadub.toml` was written at 2026-12-25 14:07 UTC and which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. Read against the figures that this README gave from the `.ci/run` of 80261c8, every figure in the tables below is the same, apart from the start-up rows, whose bench now times the start-up to the regulated point and finds its light without a gain floor on the servo. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons. signoff's own table of these rows (`build/signoff/teadub/spec/table.md`) words them "met on the schematic", because `signoff/teadub.toml` is a configuration of kind models, while the netlist that each of its runs includes (`cells.spice` in the run's folder) is the extracted macro of `build/merged/teadub.spice`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -35,9 +35,9 @@ Every figure below comes from the `.ci/run` of 80261c8 on a clean clone (its `ma
 | VHIGH / VIN at 0.25 V, 0.1 nA, 6 mismatch samples | at least 1.5 | 1.867 to 1.923 (tt), 1.558 to 1.588 (ss_cold) | tt, ss_cold | extracted macro | met |
 | Start-up at 300 mV, 2 nA | at most 5 ms | 4.27 ms | tt | extracted macro | met |
 | Start-up at 0.25 V, 0.1 nA | at most 250 ms | never at tt and ff_hot, where VHIGH settles at 0.230 and 0.394 V with VIN sagged to 0.172 and 0.226 V (0.470 and 0.464 V at the regulated point); 227.5 ms at ss_cold | all | extracted macro | missed at tt and ff_hot, pending; met at ss_cold |
-| PG assertion during start-up | 0.34 to 0.50 V | 0.461 V | tt | extracted macro | met |
+| PG assertion during start-up | 0.34 to 0.50 V | 0.460 V | tt | extracted macro | met |
 | PG asserted below 0.34 V during start-up | 0 | 0 | all | extracted macro | met |
-| Top-plate swing once settled | at least 0.9 | 1.715 (tt), 1.999 (ss_cold), 1.164 (ff_hot) | all | extracted macro | met |
+| Top-plate swing once settled | at least 0.9 | 1.715 (tt), 2.009 (ss_cold), 1.164 (ff_hot) | all | extracted macro | met |
 | Input quiescent current | at most 2 nA | 0.760 nA | tt | extracted macro | met |
 | Efficiency at 2 nA | at least 50% (stretch 60%) | 66.6% | tt | extracted macro | met |
 | PG rising threshold | 0.34 to 0.50 V | 0.399 to 0.455 V | all | extracted detector | met |
@@ -62,7 +62,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 | NW before VHIGH reaches 90% in the start-up at 0.25 V (startup_nw_early, locked) | at most 20 mV | 16.4 mV (tt), 67.4 mV (ss_cold), 15.2 mV (ff_hot) | all | extracted macro | missed at ss_cold, pending |
 | Ratio once settled after start-up (startup_engaged, locked) | at most 1.90 | 1.335 | tt | extracted macro | met (on a start-up that settles with VIN sagged) |
 | Ratio once settled after start-up (mode_startup_k) | 1.84 to 1.90 | 1.335 (tt), 1.741 (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
-| NW once settled after start-up against its level in the hold from near the operating point (mode_startup_nw) | within 30 mV | 435 mV (tt), 165 mV (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
+| NW once settled after start-up against its level in the hold from near the operating point (mode_startup_nw) | within 30 mV | 434 mV (tt), 165 mV (ff_hot) | tt, ff_hot | extracted macro | missed, pending |
 | Trough after the step from 0.1 to 2 nA (step_trough, locked) | at least 0.50 V | 0.517 V | tt | extracted macro | met |
 | NW under 0.35 V after that step (mode_speedup) | within 0.15 ms | 0.49 ms | tt | extracted macro | missed, pending |
 | VHIGH within 5 mV of its 2 nA value after that step (mode_step_settle) | within 20 ring periods | 9 periods | tt | extracted macro | met |
@@ -95,7 +95,7 @@ The trough at ss_cold, 0.25 V is 1.47 VIN, above the 1.4 VIN that the retention 
 
 ![start-up at tt](doc/img/startup_tt.png)
 
-Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot_startup.py`): VHIGH reaches 90% of its final value in 4.27 ms, and PG asserts at 0.461 V.
+Start-up at tt, 300 mV, 2 nA, from the same run on the extracted macro (`tb/plot_startup.py`): VHIGH reaches 90% of its regulated value in 4.27 ms, and PG asserts at 0.460 V.
 
 ## Layout
 
@@ -215,7 +215,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 80261c8 with an empty HOME took 25 minutes of wall time on 8 cores (04:47 to 05:12 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 945 s for its rows and 139 s for its three planted faults, and teadub_speed 48 s for its rows and 60 s for its planted fault. A clean clone of 988e3a1 (the datasheet and docs since) took 33 minutes with the same exit code and the same spec values, because five scratch ngspice runs shared the cores for its first 10 minutes. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of 1ae678f with an empty HOME took 31.5 minutes of wall time on 8 cores (13:45 to 14:16 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 1082 s for its rows and 171 s for its three planted faults, and teadub_speed 82 s for its rows and 100 s for its planted fault. The clean clone of 80261c8 took 25 minutes (945 s and 139 s for teadub, 48 s and 60 s for teadub_speed), and teadub_speed did not change between the two, so part of the difference is the machine's own speed. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
