@@ -161,17 +161,21 @@ def search_light(first, k, run_light, tries=LIGHT_TRIES):
         f"or more: {listed}")
 
 
-def hold_averages(folder, raw, nodes):
-    """Averages of nodes over a run's hold window, in whole ring periods, and VIN's target."""
-    names = list(nodes) + ["v(hold)", "v(xdut.a1)", "v(target)"]
-    time, vec = read(folder / raw, names)
+def hold_window(time, vec, where):
+    """First and last rising ring edge of a run's hold window, and the whole periods between."""
     held = np.nonzero(vec["v(hold)"] > 0.5)[0]
     if len(held) == 0:
-        raise MeasureError(f"{folder.name}/{raw}: the run never reached its hold window")
-    target = float(vec["v(target)"][-1])
-    start, stop, _ = measure.whole_periods(
-        time, vec["v(xdut.a1)"], 0.5 * target, start=time[held[0]])
-    return {node: measure.average(time, vec[node], start, stop) for node in nodes}, target
+        raise MeasureError(f"{where}: the run never reached its hold window")
+    return measure.whole_periods(
+        time, vec["v(xdut.a1)"], 0.5 * vec["v(target)"][-1], start=time[held[0]])
+
+
+def hold_averages(folder, raw, nodes):
+    """Averages of nodes over a run's hold window, in whole ring periods, and VIN's target."""
+    time, vec = read(folder / raw, list(nodes) + ["v(hold)", "v(xdut.a1)", "v(target)"])
+    start, stop, _ = hold_window(time, vec, f"{folder.name}/{raw}")
+    averages = {node: measure.average(time, vec[node], start, stop) for node in nodes}
+    return averages, float(vec["v(target)"][-1])
 
 
 def well_level(folder, raw="doubler.raw"):

@@ -27,26 +27,25 @@ def _emit(name, value):
     print(f"{name} = {value + 0.0:.6g}")
 
 
+def _on_target(vin, target, where):
+    if abs(vin - target) > VIN_TOLERANCE:
+        raise MeasureError(
+            f"VIN averages {vin:.4f} V {where}, more than "
+            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target:.4f} V")
+
+
 def doubler_figures(folder):
     """Figures of one doubler run, from its raw file."""
     plates = [f"v(xdut.t{k})" for k in range(1, 6)]
     names = ["v(vin)", "v(vhigh)", "i(vsense)", "i(vload)", "v(xdut.a1)", "v(hold)", "v(target)",
              "v(xdut.nw)"]
     time, vec = read(folder / "doubler.raw", names + plates)
-    phase, target = vec["v(xdut.a1)"], vec["v(target)"]
+    target = vec["v(target)"]
 
     # hold window in whole ring periods
-    held = np.nonzero(vec["v(hold)"] > 0.5)[0]
-    if len(held) == 0:
-        raise MeasureError("the run never reached its hold window")
-    start, stop, periods = measure.whole_periods(
-        time, phase, 0.5 * target[-1], start=time[held[0]])
-
+    start, stop, periods = model.hold_window(time, vec, "doubler.raw")
     vin = measure.average(time, vec["v(vin)"], start, stop)
-    if abs(vin - target[-1]) > VIN_TOLERANCE:
-        raise MeasureError(
-            f"VIN averages {vin:.4f} V in the hold window, more than "
-            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target[-1]:.4f} V")
+    _on_target(vin, target[-1], "in the hold window")
     vhigh = measure.average(time, vec["v(vhigh)"], start, stop)
     window = (time >= start) & (time <= stop)
     iin = measure.average(time, vec["i(vsense)"], start, stop)
@@ -91,10 +90,7 @@ def startup(folder):
     # the regulated point: the hold at VIN's target that found the photocurrent
     held, target = model.hold_averages(folder, "reference.raw",
                                        ["v(vin)", "v(vhigh)", "v(xdut.nw)"])
-    if abs(held["v(vin)"] - target) > VIN_TOLERANCE:
-        raise MeasureError(
-            f"VIN averages {held['v(vin)']:.4f} V in the reference hold, more than "
-            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target:.4f} V")
+    _on_target(held["v(vin)"], target, "in the reference hold")
     regulated = held["v(vhigh)"]
 
     # where the start-up itself settles
@@ -183,10 +179,7 @@ def step_figures(folder):
     if len(after_hold) < 2:
         raise MeasureError("no whole period at the held photocurrent before the first step")
     vin_held = measure.average(time, vin, after_hold[0], after_hold[-1])
-    if abs(vin_held - target) > VIN_TOLERANCE:
-        raise MeasureError(
-            f"VIN averages {vin_held:.4f} V at the held photocurrent, more than "
-            f"{VIN_TOLERANCE * 1e3:.0f} mV from its target {target:.4f} V")
+    _on_target(vin_held, target, "at the held photocurrent")
 
     # period averages of each load and its settled tail
     first = _segment(time, edges, to_light[0], to_heavy[0], "first light")

@@ -75,7 +75,7 @@ The light-load mode's own rows, with the budgets of its plan and the locked rows
 
 At the crossings outside the three corners (`make crossings`, schematic), two blocks miss rows where one device type is slow and the other fast. The power-good detector misses its thresholds at sf and fs. Its threshold balances a PMOS diode stack against NMOS zero-VGS currents, so skew between NMOS and PMOS moves it by hundreds of millivolts. At sf PG asserts far under 0.34 V, with under 20 mV of hysteresis, and at fs it asserts only far above 0.50 V. With tt, ss and ff devices, at 0 and 70 C, the detector meets its rows. teadub_speed fails at fs: there the NMOS mirrors' leakage outweighs the slow PMOS tails, NW rises where the ring must run at full speed, and the doubler's ratio at 0.25 V, 0.1 nA was 1.458, under the specification's 1.5 (NW 0.384 V in the speed bench after the comparator's tail was widened). The failure at fs is not limited to 0.25 V. The speed bench's run at fs, 0.40 V stopped on a too small time step, and at fs and 0 C the doubler also falls under 1.5 VIN at 0.40 V, 0.1 nA, with NW lifted and the ring slowed, so at 0 C it fails at both ends of VIN. Both blocks are listed in `signoff/pending`.
 
-The start-up at 0.25 V, 0.1 nA misses the specification at tt and ff_hot: the IP never reaches its regulated point there. The bench's photocurrent is the one that holds VIN at 0.25 V at the regulated point, and every start-up passes through the full-speed ring, which draws more than that. VIN therefore sags until the full-speed draw matches the light, to 0.17 V at tt and 0.23 V at ff_hot, and there VHIGH stays under k VIN, so the loop never slows the ring. At ff_hot VHIGH settles just under the detector's rising threshold, and PG stays low. With typical and fast transistors at 0 C the start-up settles in the same way (VIN 0.18 and 0.17 V, VHIGH 0.29 and 0.23 V, scratch runs on the extracted macro). The IP without the mode sits in the same state at that light, and leaving it would need the ring slowed while VHIGH is still under k VIN, which the locked start-up row on NW forbids. A photodiode sized for the regulated draw at 0.25 V therefore does not start the IP. At ss_cold, where the ring never slows, the start-up reaches 90% of its regulated VHIGH in 227.5 ms. Both failures are open, in `signoff/pending`, and described in `doc/notes.md`.
+The start-up at 0.25 V, 0.1 nA misses the specification at tt and ff_hot: the IP never reaches its regulated point there. The bench's photocurrent is the one that holds VIN at 0.25 V at the regulated point, and every start-up passes through the full-speed ring, which draws more than that. VIN therefore sags until the full-speed draw matches the light, to 0.17 V at tt and 0.23 V at ff_hot, and there VHIGH stays under k VIN, so the loop never slows the ring. At ff_hot VHIGH settles just under the detector's rising threshold, and PG stays low. With typical and fast transistors at 0 C the start-up settles in the same way (VIN 0.18 and 0.17 V, VHIGH 0.29 and 0.23 V, scratch runs on the extracted macro). The IP without the mode sits in the same state at that light, and leaving it would need the ring slowed while VHIGH is still under k VIN, which the locked start-up row on NW forbids. A photodiode sized for the regulated draw at 0.25 V therefore does not start the IP. At ss_cold, where the ring never slows, the start-up reaches 90% of its regulated VHIGH in 227.5 ms. The miss is open in `signoff/pending` (startup_low, with the mode's start-up rows mode_startup_k and mode_startup_nw) and described in `doc/notes.md`.
 
 The doubler bench also prints the ring frequency, the VHIGH trough, the lowest top-plate level relative to VIN (plate_low) and NW's average, here from the same run on the extracted macro:
 

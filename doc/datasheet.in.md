@@ -44,7 +44,7 @@ Every figure in this datasheet comes from the sign-off run of {{run}} (`make tes
 | Load on VHIGH | 0.1 to 4.8 nA at typical and 0.30 V, the heaviest load run on the transistors, and under about 0.1 nA at ss_cold and 0.25 V |
 | Load on PG | one sg13g2_inv_1 input powered from VHIGH, as in every bench |
 
-Heavier loads lie on the model's curves alone, which read high there. At 0.25 V and typical the transistors give VHIGH 0.40 V at about 3.5 nA, already under PG's rising threshold, where the model gives 0.44 V (see the model's table below).
+Heavier loads lie on the model's curves alone, which read high there. At 0.25 V and typical the extracted macro gives VHIGH 0.40 V at about 3.5 nA, already under PG's rising threshold, where the model gives 0.44 V (see the model's table below).
 
 A photodiode sized for the IP's regulated draw at 0.25 V and a light load does not start the IP at tt or ff_hot. From 0 V it settles with VIN sagged under 0.25 V and VHIGH far under its regulated value (see Start-up).
 

@@ -137,6 +137,7 @@ The hot ss and cold ff crossings are easy ones for the rings: ss at 70 C runs ri
 - The start-up bench found its held photocurrent from 12 periods on the servo. It now takes it as the doubler bench does, 24 periods on the servo and 9 held (1.160 nA against 1.148 nA at tt, 0.25 V, 0.1 nA), and that hold's NW average is the reference for NW once settled after the start-up (nw_match), so that a start-up that ends away from the regulated point shows in NW as well as in the ratio.
 - The start-up bench took t90's final value from the run's own settled tail, so a start-up that settled with VIN sagged passed the start-up row at 0.25 V, 0.1 nA: 8.72 ms at tt and 0.17 ms at ff_hot were times to a state far under the regulated point (`.ci/run` of 80261c8). t90 now runs to 90% of VHIGH in the hold that found the photocurrent, at VIN's target, and is inf where the run settles under that level. At tt and ff_hot VHIGH settles at 0.230 and 0.394 V against 0.470 and 0.464 V there, so startup_low is listed (`signoff sim` startup, tt and ff_hot, 0.25 V, extracted macro). nw_early still runs to 90% of the run's own settled VHIGH, where the ring's early state is judged.
 - That hold showed the start-up bench's servo with the gain floor of 100 nS that the doubler bench had lost: at ss_cold it held VIN 4.9 mV over its target in the hold, so the ss_cold start-up ran at more light than 0.25 V needs. Without the floor VIN sits within 0.4 mV of its target in the hold at tt, ss_cold and ff_hot, and t90 at ss_cold is 227.5 ms (220.5 ms before). The bench now fails when VIN's hold average is more than 2 mV from its target, as the doubler bench does (`signoff sim` startup, ss_cold, 0.25 V, extracted macro).
+- The test of an unsettled start-up shortened both runs of its case deck, so it failed on the reference's missing hold and passed only because its temporary folder's name holds the word it looked for. It now shortens the start-up run alone and looks for "has not settled".
 - Start-up at 0 C with typical and fast transistors, 0.25 V, 0.1 nA, in scratch runs on the extracted macro (a scratch copy of the models configuration with tt and ff corners at 0 C): with ff devices it settles at VIN 0.169 V and VHIGH 0.228 V against 0.479 V at the regulated point. With tt devices the hold that finds the photocurrent had not settled after 24 periods (NW still rising), so its light (0.477 nA) held VIN 11 mV over 0.25 V and the bench refused the run. Even at that light the start-up settled at VIN 0.183 V and VHIGH 0.288 V, read from the run's raw file.
 - In a .control section, a vector made by `let` before a second `tran` is not visible after it, because the new run becomes the current plot. Values carried across runs are kept in `set` variables.
 
