@@ -26,7 +26,7 @@ ring_lo makes five phases between VSS and VIN and drives only gates. Each bottom
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 1ae678f on a clean clone (its `make test`, whose sign-off of `signoff/teadub.toml` was written at 2026-12-25 14:07 UTC and which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. Read against the figures that this README gave from the `.ci/run` of 80261c8, every figure in the tables below is the same, apart from the start-up rows, whose bench now times the start-up to the regulated point and finds its light without a gain floor on the servo. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons. signoff's own table of these rows (`build/signoff/teadub/spec/table.md`) words them "met on the schematic", because `signoff/teadub.toml` is a configuration of kind models, while the netlist that each of its runs includes (`cells.spice` in the run's folder) is the extracted macro of `build/merged/teadub.spice`.
+Every figure below comes from the `.ci/run` of c3991fe on a clean clone (its `make test`, whose sign-off of `signoff/teadub.toml` was written at 2026-12-25 15:45 UTC and which `doc/datasheet.md` was generated from), on the extracted macro: the flat netlist that Magic extracts from the drawn cell `teadub`, with the fingers merged, holding all five blocks and every wire between them, and the kit inverter on PG as its schematic. Read against the figures that this README gave from the `.ci/run` of 80261c8, every figure in the tables below is the same, apart from the start-up rows, whose bench now times the start-up to the regulated point and finds its light without a gain floor on the servo. "Extracted block" means a block extracted alone in its own configuration (`teadub_speed`, `teadub_pgood`, and ring_hi with sc in the upper ring's bench). "Model" means the averaged Verilog-A model with the card that the same run took from the extracted macro. Rows that are missed stand in `signoff/pending`, which CI prints, with their reasons. signoff's own table of these rows (`build/signoff/teadub/spec/table.md`) words them "met on the schematic", because `signoff/teadub.toml` is a configuration of kind models, while the netlist that each of its runs includes (`cells.spice` in the run's folder) is the extracted macro of `build/merged/teadub.spice`.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -215,7 +215,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 ## CI cost
 
-`.ci/run` on a clean clone of 1ae678f with an empty HOME took 31.5 minutes of wall time on 8 cores (13:45 to 14:16 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 1082 s for its rows and 171 s for its three planted faults, and teadub_speed 82 s for its rows and 100 s for its planted fault. The clean clone of 80261c8 took 25 minutes (945 s and 139 s for teadub, 48 s and 60 s for teadub_speed), and teadub_speed did not change between the two, so part of the difference is the machine's own speed. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
+`.ci/run` on a clean clone of c3991fe with an empty HOME took 43 minutes of wall time on 8 cores (15:13 to 15:56 UTC), with exit code 0: teadub and teadub_speed end SIGNOFF OPEN with only the rows of `signoff/pending` open, and the other five configurations end SIGNOFF PASS. There `signoff run signoff/teadub.toml` took 1543 s for its rows and 279 s for its three planted faults, and teadub_speed 88 s for its rows and 110 s for its planted fault. Clean clones of 1ae678f and 7218fe5, with the same spec values, took 31.5 and 40 minutes, and the clean clone of 80261c8 took 25 minutes (945 s and 139 s for teadub, 48 s and 60 s for teadub_speed). teadub_speed did not change between these runs, so most of the difference is the machine's own speed on that day. CI misses its aim of 30 minutes on such a day. Clean clones of 29569e6, 067f76d and 1c3fc5e took about 27 minutes, 24 min 58 s and 22 min 27 s. Each block configuration takes about a minute. The longest single run is the start-up at ss_cold, 0.25 V: 190 s of CPU time (the same deck rerun under `time`, before the model was added). Without the finger merge of `layout/fingers.py`, a doubler run on the extracted blocks took about 9 minutes and a start-up run at tt 21 minutes. The macro's earlier CI, without the mode, took 23.2 minutes on a clean clone of 795c304.
 
 ## Repository
 
